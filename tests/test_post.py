@@ -1,0 +1,259 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from csa import measure, rawfile
+from csa.post import function, openloop, report, stability
+from raw_writer import write_raw
+from test_measure import two_pole_margin
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+ZENER_FLOOR = 2 * (np.sqrt(2) - 1)
+
+
+def run_post(name, *arguments, folder=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", f"csa.post.{name}", *map(str, arguments)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures(name, measured_by, folder):
+    """The figures measure gives for folder, once the script has printed just those."""
+    result = run_post(name, folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    computed = measured_by(str(folder))
+    assert result.stdout == "\n".join(report.format_figures(computed)) + "\n"
+    return dict(computed)
+
+
+def fails(result, problem):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert problem in result.stderr, result.stderr
+
+
+def copy_case(folder, tmp_path):
+    return shutil.copytree(os.path.join(CASES, folder), tmp_path / folder)
+
+
+def edit(path, analysis, keep=None, **vectors):
+    """Write a case's plot back from numpy with some vectors replaced, or left out when given None,
+    and only the points where keep(scale) holds."""
+    plot = rawfile.read_one(path, analysis)
+    data = {name: plot.vector(name) for name in plot.names}
+    for name, change in vectors.items():
+        key = plot.names[plot.column(name)]
+        if change is None:
+            del data[key]
+        else:
+            data[key] = change(plot) if callable(change) else change
+    if keep is not None:
+        selected = keep(plot.data[:, 0].real)
+        data = {name: np.broadcast_to(values, len(plot))[selected] for name, values in data.items()}
+    write_raw(path, plot.name, data, plot.is_complex)
+
+
+def cut_tail(path, count=20):
+    content = open(path, "rb").read()
+    open(path, "wb").write(content[:-count])
+
+
+# openloop: ol_*.raw written by ngspice from cases/openloop/sweep.cir
+
+def open_loop_gain(frequency, common_mode):
+    gm = 100e-6 * (1 - 0.1 * np.exp(-((common_mode - 0.212) / 0.02) ** 2))
+    first_pole = 1 / (2 * np.pi * 10e6 * 5e-12)
+    return gm * 10e6 / ((1 + 1j * frequency / first_pole) * (1 + 1j * frequency / 1e9))
+
+
+def planted_gbw(common_mode):
+    return brentq(lambda frequency: abs(open_loop_gain(frequency, common_mode)) - 1, 1e5, 1e8, xtol=1e-3)
+
+
+def test_openloop_finds_the_refined_dip():
+    values = figures("openloop", openloop.open_loop, os.path.join(CASES, "openloop"))
+
+    assert values["vcm_gbw_min"] == pytest.approx(0.21, abs=1e-9)
+    assert values["gbw_min_mhz"] == pytest.approx(planted_gbw(0.21) / 1e6, rel=2e-4)
+    assert values["gbw_max_mhz"] == pytest.approx(planted_gbw(0.10) / 1e6, rel=2e-4)
+    assert values["gbw_ratio"] == pytest.approx(planted_gbw(0.10) / planted_gbw(0.21), rel=2e-4)
+    assert values["gbw_ratio"] == pytest.approx(values["gbw_max_mhz"] / values["gbw_min_mhz"], rel=1e-6)
+    assert values["gain_min_db"] == pytest.approx(20 * np.log10(abs(open_loop_gain(0, 0.21))), abs=1e-3)
+
+
+def test_openloop_without_refinement_fails(tmp_path):
+    folder = copy_case("openloop", tmp_path)
+    os.remove(folder / "ol_fine_0.205.raw")
+    fails(run_post("openloop", folder=folder), "lack their 5 mV refinement within +-50 mV: 0.205 missing")
+    for path in folder.glob("ol_fine_*.raw"):
+        os.remove(path)
+    fails(run_post("openloop", folder=folder), "coarse points at 0.2 lack their 5 mV refinement")
+
+
+def test_openloop_repeated_common_mode_must_agree(tmp_path):
+    folder = copy_case("openloop", tmp_path)
+    edit(folder / "ol_fine_0.200.raw", "AC", a=lambda plot: 1.2 * plot.vector("a"))
+    fails(run_post("openloop", folder=folder), "two runs at vcm = 0.2 V disagree")
+
+
+@pytest.mark.parametrize("damage, problem", [
+    ("truncate", "file truncated"),
+    ("garble", "not a whole number"),
+    ("no vcm", "no vector 'vcm'"),
+    ("varying vcm", "vector 'vcm' changes along the plot"),
+])
+def test_openloop_bad_raw_file_fails(damage, problem, tmp_path):
+    folder = copy_case("openloop", tmp_path)
+    path = folder / "ol_coarse_0.30.raw"
+    if damage == "truncate":
+        cut_tail(path)
+    elif damage == "garble":
+        path.write_bytes(path.read_bytes().replace(b"No. Points: 29", b"No. Points: 2g"))
+    elif damage == "no vcm":
+        edit(path, "AC", vcm=None)
+    else:
+        edit(path, "AC", vcm=np.linspace(0.3, 0.35, 29))
+    fails(run_post("openloop", folder=folder), problem)
+
+
+def test_openloop_empty_folder_fails(tmp_path):
+    fails(run_post("openloop", folder=tmp_path), "holds 0 common-mode points")
+
+
+# stability: pm_*.raw written by ngspice from cases/stability/loops.cir
+
+def test_stability_gives_the_two_pole_margins():
+    values = figures("stability", stability.stability, os.path.join(CASES, "stability"))
+
+    for position, second_pole in (("low", 5e6), ("mid", 10e6), ("high", 20e6)):
+        margin, crossing = two_pole_margin(1000, 10e3, second_pole)
+        assert values[f"pm_{position}_deg"] == pytest.approx(margin, abs=0.1)
+        assert values[f"ugf_{position}_mhz"] == pytest.approx(crossing / 1e6, rel=3e-3)
+
+
+def test_stability_wrong_sign_or_missing_loop_fails(tmp_path):
+    folder = copy_case("stability", tmp_path)
+    path = folder / "pm_mid.raw"
+    edit(path, "AC", t=lambda plot: -plot.vector("t"))
+    fails(run_post("stability", folder=folder), "sign or the injection is wrong")
+
+    os.remove(path)
+    fails(run_post("stability", folder=folder), "pm_mid.raw: cannot be read")
+
+
+def test_stability_truncated_file_fails(tmp_path):
+    folder = copy_case("stability", tmp_path)
+    cut_tail(folder / "pm_high.raw")
+    fails(run_post("stability", folder=folder), "file truncated")
+
+
+# function: function.raw written by ngspice from cases/function/function.cir
+
+def test_function_gain_errors():
+    path = os.path.join(CASES, "function", "function.raw")
+    plot = rawfile.read_one(path, "Transient")
+    results = measure.difference_gains(*(plot.real_vector(name) for name in
+                                         ("time", "out", "ref", "inp", "inn", "cm_src", "diff_src")))
+    assert [result.common_mode for result in results] == pytest.approx([0.5, 1.5, 2.5])
+    assert [result.error_pct for result in results] == pytest.approx([-0.1, 0.1, -0.7], abs=1e-4)
+
+    values = figures("function", function.function, os.path.dirname(path))
+    assert values == pytest.approx({"gain_error_pct": 0.7, "gain_error_worst_pct": -0.7, "vcm_worst": 2.5},
+                                   abs=1e-4)
+
+
+def edited_function(tmp_path, keep=None, **vectors):
+    folder = copy_case("function", tmp_path)
+    edit(folder / "function.raw", "Transient", keep, **vectors)
+    return folder
+
+
+def test_function_last_plateau_cut_short_fails(tmp_path):
+    folder = edited_function(tmp_path, keep=lambda time: time < 110e-6)
+    fails(run_post("function", folder=folder), "less than half the longest")
+
+
+def test_function_missing_shunt_voltage_fails(tmp_path):
+    folder = edited_function(tmp_path, keep=lambda time: time < 104.5e-6)
+    fails(run_post("function", folder=folder), "common mode 2.5 V has 1 diff_src plateaus")
+
+
+def test_function_missing_vector_fails(tmp_path):
+    folder = edited_function(tmp_path, diff_src=None)
+    fails(run_post("function", folder=folder), "no vector 'diff_src'")
+
+
+def test_function_garbled_or_absent_file_fails(tmp_path):
+    folder = copy_case("function", tmp_path)
+    path = folder / "function.raw"
+    path.write_bytes(path.read_bytes().replace(b"Flags: real", b"Flags: rael"))
+    fails(run_post("function", folder=folder), "neither real nor complex")
+    os.remove(path)
+    fails(run_post("function", folder=folder), "function.raw: cannot be read")
+
+
+# gmsweep: gm_planted.raw written by ngspice from cases/gmsweep/zener.cir
+
+def test_gmsweep_planted_zener_curve(tmp_path):
+    table = tmp_path / "gm.txt"
+    result = run_post("gmsweep", "--table", table, os.path.join(CASES, "gmsweep"))
+    assert result.returncode == 0, result.stderr
+
+    row = table.read_text().splitlines()[1].split()
+    assert row[0].endswith("gm_planted.raw")
+    vdd, gm_max, gm_min, ratio, vcm_min = map(float, row[1:])
+    assert vdd == 2.7
+    assert gm_max == pytest.approx(1.05 * 120, abs=1e-3)
+    assert gm_min == pytest.approx(ZENER_FLOOR * 120, abs=1e-3)
+    assert ratio == pytest.approx(1.05 / ZENER_FLOOR, abs=1e-5)
+    assert vcm_min == pytest.approx(0.6, abs=1e-9)
+    assert result.stdout == table.read_text()
+
+
+def edited_sweep(tmp_path, keep):
+    folder = copy_case("gmsweep", tmp_path)
+    edit(folder / "gm_planted.raw", "DC", keep, vdd=np.full(501, 2.7))
+    return folder
+
+
+@pytest.mark.parametrize("keep, problem", [
+    (lambda vcm: np.arange(vcm.size) % 2 == 0, "lack their 5 mV refinement"),
+    (lambda vcm: vcm < 2.0, "not over 0.1 .. 2.6"),
+])
+def test_gmsweep_coarse_or_short_sweep_fails(keep, problem, tmp_path):
+    folder = edited_sweep(tmp_path, keep)
+    table = tmp_path / "gm.txt"
+    fails(run_post("gmsweep", "--table", table, folder), problem)
+    assert not table.exists()
+
+
+def test_gmsweep_bad_folder_or_file_fails(tmp_path):
+    table = tmp_path / "gm.txt"
+    fails(run_post("gmsweep", "--table", table, tmp_path), "holds no gm_*.raw")
+    folder = copy_case("gmsweep", tmp_path)
+    cut_tail(folder / "gm_planted.raw")
+    fails(run_post("gmsweep", "--table", table, os.path.join(CASES, "gmsweep"), folder), "file truncated")
+    assert not table.exists()
+
+
+# report
+
+def test_run_folder_must_be_given_and_exist(tmp_path):
+    fails(run_post("stability"), "SIGNOFF_DIR is not set")
+    fails(run_post("stability", folder=tmp_path / "absent"), "does not exist")
+
+
+def test_figures_print_with_eight_digits():
+    assert report.format_figures([("gbw_ratio", 1.2071067811865)]) == ["gbw_ratio = 1.2071068"]
+    with pytest.raises(measure.MeasurementError, match="gbw_ratio came out as nan"):
+        report.format_figures([("gbw_ratio", float("nan"))])
