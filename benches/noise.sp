@@ -1,0 +1,80 @@
+noise of csa_top at gain 10, referred to the shunt
+.include $ROOT/spice/csa_opamp.spice
+.include $ROOT/spice/csa_top.spice
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* control lines low through kit buffers
+vlow low 0 0
+xbuffer_ladder ladder_en low vddd 0 sg13g2_buf_1
+xbuffer_shunt shunt_off low vddd 0 sg13g2_buf_1
+xbuffer_tie tie_en low vddd 0 sg13g2_buf_1
+xbuffer_tap0 tap0 low vddd 0 sg13g2_buf_1
+xbuffer_tap1 tap1 low vddd 0 sg13g2_buf_1
+xbuffer_tap2 tap2 low vddd 0 sg13g2_buf_1
+xbuffer_tap3 tap3 low vddd 0 sg13g2_buf_1
+
+* reference from 10 ohm
+vref ref_source 0 1.2
+rref ref_source ref 10
+
+* shunt at mid-range, the sense voltage behind the 0.1 ohm shunt
+vcm inn 0 {vdd/2}
+vshunt sense inn dc 0 ac 1
+rshunt sense inp 0.1
+
+xsense vdd 0 vddd inp inn ref out ladder_en shunt_off tie_en tap0 tap1 tap2 tap3 csa_top
+cout out 0 10p
+
+.control
+noise v(out, ref) vshunt lin 1 10k 10k 1
+setplot noise1
+let gain = onoise_spectrum/inoise_spectrum
+
+* network resistors
+let network = 0
+foreach side p n
+  foreach k 1 2
+    let network = network + onoise_n.xsense.xnetwork.xr1{$side}{$k}.nr1^2
+  end
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+    let network = network + onoise_n.xsense.xnetwork.xr2{$side}{$k}.nr1^2
+  end
+end
+
+* shunt gates and the always-on gates in R2
+let gates = onoise_n.xsense.xnetwork.xmnp.nsg13_hv_nmos^2 + onoise_n.xsense.xnetwork.xmpp.nsg13_hv_pmos^2
+let gates = gates + onoise_n.xsense.xnetwork.xmnn.nsg13_hv_nmos^2 + onoise_n.xsense.xnetwork.xmpn.nsg13_hv_pmos^2
+foreach gate xshuntp xshuntn
+  let gates = gates + onoise_n.xsense.{$gate}.xmn.nsg13_hv_nmos^2 + onoise_n.xsense.{$gate}.xmp.nsg13_hv_pmos^2
+end
+
+* input pairs and the summing stage's current sources
+let npair = onoise_n.xsense.xopamp.xgm.xmn1.nsg13_hv_nmos^2 + onoise_n.xsense.xopamp.xgm.xmn2.nsg13_hv_nmos^2
+let ppair = onoise_n.xsense.xopamp.xgm.xmp1.nsg13_hv_pmos^2 + onoise_n.xsense.xopamp.xgm.xmp2.nsg13_hv_pmos^2
+let sources = onoise_n.xsense.xopamp.xsumming.xmp7.nsg13_hv_pmos^2 + onoise_n.xsense.xopamp.xsumming.xmp8.nsg13_hv_pmos^2
+let sources = sources + onoise_n.xsense.xopamp.xsumming.xmn11.nsg13_hv_nmos^2 + onoise_n.xsense.xopamp.xsumming.xmn12.nsg13_hv_nmos^2
+let amplifier = onoise_spectrum^2 - network - gates
+
+* a wrong gain means a wrong operating point, and a silent rppd a wrong model, so neither may give a figure
+if abs(gain - 10) > 0.5
+  echo "Error: gain at 10 kHz is $&gain, not 10"
+end
+if sqrt(network)/gain < 10n
+  echo "Error: the network resistors make almost no noise"
+end
+if amplifier < 0
+  echo "Error: the network and gates make more noise than the whole"
+end
+
+let input_nv = inoise_spectrum*1e9
+let network_nv = sqrt(network)/gain*1e9
+let gates_nv = sqrt(gates)/gain*1e9
+let amplifier_nv = sqrt(amplifier)/gain*1e9
+let npair_nv = sqrt(npair)/gain*1e9
+let ppair_nv = sqrt(ppair)/gain*1e9
+let summing_sources_nv = sqrt(sources)/gain*1e9
+print input_nv network_nv gates_nv amplifier_nv npair_nv ppair_nv summing_sources_nv
+.endc
+.end

@@ -1,0 +1,43 @@
+Supply: whole amplifier in normal mode, VDD current from a transient
+.include $ROOT/spice/csa_opamp.spice
+.include $ROOT/spice/csa_top.spice
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+xdut vdd 0 vddd inp inn ref out ladder_en shunt_off tie_en tap0 tap1 tap2 tap3 csa_top
+cload out 0 10p
+
+* normal mode, every control line low from the logic supply
+vlow low 0 0
+xbufladder ladder_en low vddd 0 sg13g2_buf_1
+xbufshunt shunt_off low vddd 0 sg13g2_buf_1
+xbuftie tie_en low vddd 0 sg13g2_buf_1
+xbuftap0 tap0 low vddd 0 sg13g2_buf_1
+xbuftap1 tap1 low vddd 0 sg13g2_buf_1
+xbuftap2 tap2 low vddd 0 sg13g2_buf_1
+xbuftap3 tap3 low vddd 0 sg13g2_buf_1
+
+vref refsource 0 1.2
+rref refsource ref 10
+
+* shunt at mid-supply, no load current
+vcm cm_src 0 {vdd/2}
+rwire cm_src inn 10m
+rshunt inp inn 0.1
+
+.save i(vdd) @n.xdut.xladder.xmp.nsg13_hv_pmos[ids] @n.xdut.xladder.xmn.nsg13_hv_nmos[ids]
+.control
+tran 10n 20u 0 10n
+
+* the latches and the bias settle in the first 10 us
+meas tran idd_avg avg i(vdd) from=15u to=20u
+let idd_ua = -idd_avg*1e6
+print idd_ua
+
+* ladder current through its top and bottom switches, the larger of the two
+meas tran ladder_top avg @n.xdut.xladder.xmp.nsg13_hv_pmos[ids] from=15u to=20u
+meas tran ladder_bottom avg @n.xdut.xladder.xmn.nsg13_hv_nmos[ids] from=15u to=20u
+let ladder_ua = max(abs(ladder_top), abs(ladder_bottom))*1e6
+print ladder_ua
+.endc
+.end
