@@ -27,6 +27,9 @@ rshunt sense inp 0.1
 xsense vdd 0 vddd inp inn ref out ladder_en shunt_off tie_en tap0 tap1 tap2 tap3 csa_top
 cout out 0 10p
 
+* the operating point needs a 1 Tohm shunt on every node to converge; its noise is far below 1 pV/rtHz
+.options rshunt=1e12
+
 .control
 noise v(out, ref) vshunt lin 1 10k 10k 1
 setplot noise1
