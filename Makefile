@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
 .PHONY: all deps netlist test signoff typical gm-sweep clean
 
-BENCHES := openloop stability offset startup supply noise function failsafe abort
+BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
 all: netlist
 

@@ -32,38 +32,8 @@ tran 5n 24u 0 5n
 
 * core current seen as the drop across the core resistor
 let core = v(xdut.xbias.rs)
-meas tran ramp_at when v(vdd)=2.7 rise=1
-meas tran core_end avg core from=22u to=24u
-meas tran core_before avg core from=20u to=22u
-
-* a core that never started is not settled, whatever the run length
-if core_end < 5m
-  echo core did not start, settle_us bounded by the run
-  let settle_us = (24u - ramp_at)*1e6
-  print settle_us
-  quit 0
-end
-
-* the last 4 us must be flat, or the final value is not final
-let drift = abs(core_before/core_end - 1)
-if drift > 1e-3
-  echo core current still drifting over the last 4 us, settle_us not measured
-  quit 1
-end
-
-* last time the core current lies outside 1 % of its final value
-let outside = abs(core/core_end - 1) gt 0.01
-let last_out = vecmax(time*outside)
-let settle_us = (last_out - ramp_at)*1e6
-if settle_us < 0
-  let settle_us = 0
-end
-print settle_us
-
-* start-up leg after settling, as a share of the core current
-meas tran leg_end avg @n.xdut.xbias.xmni.nsg13_hv_nmos[ids] from=22u to=24u
-meas tran branch_end avg @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids] from=22u to=24u
-let leak_pct = 100*abs(leg_end)/abs(branch_end)
-print leak_pct
+let injector = @n.xdut.xbias.xmni.nsg13_hv_nmos[ids]
+let branch = @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids]
+write startup.raw v(vdd) core injector branch
 .endc
 .end

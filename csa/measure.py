@@ -299,3 +299,55 @@ def difference_gains(time, out, ref, inp, inn, cm_source, diff_source, nominal_g
         gain = output_step / input_step
         results.append(CommonModeGain(common_mode, gain, 100 * (gain / nominal_gain - 1)))
     return results
+
+
+# transient edges and settling
+
+def window_mean(time, values, start, end):
+    inside = (time > start) & (time < end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"the window from {start:.4g} s to {end:.4g} s holds fewer than three samples")
+    window_time = np.concatenate(([start], time[inside], [end]))
+    window_values = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return np.trapezoid(window_values, window_time) / (end - start)
+
+
+def rising_crossing(time, values, level):
+    """First time values rise through level, interpolated."""
+    time, values = _curve(time, values)
+    above = values >= level
+    if above[0]:
+        raise MeasurementError(f"the signal starts at {values[0]:.4g}, already at or above {level:.4g}")
+    if not above.any():
+        raise MeasurementError(f"the signal never reaches {level:.4g} (highest {values.max():.4g})")
+    i = int(np.argmax(above))
+    return float(np.interp(level, values[i - 1:i + 1], time[i - 1:i + 1]))
+
+
+class Settling(NamedTuple):
+    final: float
+    time: float
+
+
+def settling(time, values, start, window, band=0.01, flatness=1e-3):
+    """Final value over the last window, and the time after start from which values stay within band of it."""
+    time, values = _curve(time, values)
+    end = time[-1]
+    if window <= 0 or end - 2 * window <= start:
+        raise MeasurementError(f"a run to {end:.4g} s leaves no room for two {window:.4g} s windows after {start:.4g} s")
+    final = window_mean(time, values, end - window, end)
+    before = window_mean(time, values, end - 2 * window, end - window)
+    if final == 0 or abs(before / final - 1) > flatness:
+        raise MeasurementError(f"the signal still drifts over the last two windows ({before:.6g} then {final:.6g})")
+
+    excess = np.abs(values / final - 1) - band
+    excess[time < start] = np.inf
+    if excess[-1] > 0:
+        raise MeasurementError("the signal ends outside its own settling band")
+    outside = np.flatnonzero(excess > 0)
+    if outside.size == 0 or not np.isfinite(excess[outside[-1]]):
+        return Settling(final, 0.0)
+    last = int(outside[-1])
+    share = excess[last] / (excess[last] - excess[last + 1])
+    entered = time[last] + share * (time[last + 1] - time[last])
+    return Settling(final, max(float(entered) - start, 0.0))

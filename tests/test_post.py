@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from csa import measure, rawfile
-from csa.post import function, openloop, report, stability
+from csa.post import function, openloop, report, stability, startup
 from raw_writer import write_raw
 from test_measure import two_pole_margin
 
@@ -257,3 +257,40 @@ def test_figures_print_with_eight_digits():
     assert report.format_figures([("gbw_ratio", 1.2071067811865)]) == ["gbw_ratio = 1.2071068"]
     with pytest.raises(measure.MeasurementError, match="gbw_ratio came out as nan"):
         report.format_figures([("gbw_ratio", float("nan"))])
+
+
+# startup: *.raw written by ngspice from cases/startup/settle.cir
+
+SETTLE_US = 1 + 0.2 * np.log(100) - 2.7 / 3.3
+
+
+def startup_case(name, tmp_path):
+    folder = tmp_path / "startup"
+    folder.mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "startup", f"{name}.raw"), folder / "startup.raw")
+    return folder
+
+
+@pytest.mark.parametrize("name", ["startup", "above"])
+def test_startup_settles_from_either_side(name, tmp_path):
+    values = figures("startup", startup.startup, startup_case(name, tmp_path))
+    assert values["settle_us"] == pytest.approx(SETTLE_US, rel=1e-3)
+    assert values["leak_pct"] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_startup_core_that_never_starts_reads_the_whole_run(tmp_path):
+    values = figures("startup", startup.startup, startup_case("dead", tmp_path))
+    assert values["settle_us"] == pytest.approx(24 - 2.7 / 3.3 * 1, rel=1e-4)
+
+
+def test_startup_drifting_core_fails(tmp_path):
+    fails(run_post("startup", folder=startup_case("drift", tmp_path)), "still drifts")
+
+
+def test_startup_bad_raw_file_fails(tmp_path):
+    folder = startup_case("startup", tmp_path)
+    cut_tail(folder / "startup.raw")
+    fails(run_post("startup", folder=folder), "file truncated")
+    folder = startup_case("above", tmp_path / "second")
+    edit(folder / "startup.raw", "Transient", **{"i(injector)": None})
+    fails(run_post("startup", folder=folder), "no vector 'i(injector)'")

@@ -1,0 +1,36 @@
+import os
+
+from csa import measure, rawfile
+from csa.post import report
+
+RAMP_END_V = 2.7
+FINAL_WINDOW = 2e-6
+BAND = 0.01
+
+# below this drop across the core resistor the core has not started
+CORE_RUNNING_V = 5e-3
+
+
+def startup(folder):
+    path = os.path.join(folder, "startup.raw")
+    plot = rawfile.read_one(path, "Transient")
+    time = plot.real_vector("time")
+    supply, core, injector, branch = (report.along(plot, name) for name in ("v(vdd)", "v(core)", "i(injector)", "i(branch)"))
+
+    try:
+        ramp_end = measure.rising_crossing(time, supply, RAMP_END_V)
+        final = measure.window_mean(time, core, time[-1] - FINAL_WINDOW, time[-1])
+        if abs(final) < CORE_RUNNING_V:
+            settle = time[-1] - ramp_end
+        else:
+            settle = measure.settling(time, core, ramp_end, FINAL_WINDOW, BAND).time
+        leak = (measure.window_mean(time, injector, time[-1] - FINAL_WINDOW, time[-1])
+                / measure.window_mean(time, branch, time[-1] - FINAL_WINDOW, time[-1]))
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+
+    return [("settle_us", settle * 1e6), ("leak_pct", 100 * abs(leak))]
+
+
+if __name__ == "__main__":
+    report.run("startup", startup)
