@@ -36,39 +36,6 @@ isense cm_src inp 0.1
 .save v(vdd) v(xdut.sh_on) v(xdut.sh_onb) v(xdut.tie_on) v(xdut.tie_onb)
 .control
 tran 10n 42u 0 10n
-
-* both gates must really switch twice each; SH_ON's first rise is the supply ramp
-let unmeasured = 1e30
-let half = vecmax(v(vdd))/2
-let shunt_second_break = unmeasured
-let shunt_second_make = unmeasured
-let tie_second_make = unmeasured
-let tie_second_break = unmeasured
-meas tran shunt_second_break when v(xdut.sh_on)=$&half fall=2 > /dev/null
-meas tran shunt_second_make when v(xdut.sh_on)=$&half rise=3 > /dev/null
-meas tran tie_second_make when v(xdut.tie_on)=$&half rise=2 > /dev/null
-meas tran tie_second_break when v(xdut.tie_on)=$&half fall=2 > /dev/null
-if (shunt_second_break = unmeasured) or (shunt_second_make = unmeasured) or (tie_second_make = unmeasured) or (tie_second_break = unmeasured)
-  echo shunt or tie gate did not switch twice, run void
-  quit 1
-end
-
-* conduction of each gate pair, either half, once the supply is up
-let high = v(vdd) - 0.5
-let shunt_conducts = (v(xdut.sh_on) gt 0.5) or (v(xdut.sh_onb) lt high)
-let tie_conducts = (v(xdut.tie_on) gt 0.5) or (v(xdut.tie_onb) lt high)
-let both = shunt_conducts and tie_conducts and (time gt 2u)
-
-* overlap time, each sample held to the next
-let overlap_ns = unmeasured
-let samples = length(time)
-let step = time[1,samples-1] - time[0,samples-2]
-let held = both[0,samples-2]
-let overlap_ns = 1e9*mean(held*step)*length(step)
-if overlap_ns = unmeasured
-  echo gate conduction not computed, run void
-  quit 1
-end
-print overlap_ns
+write abort.raw v(vdd) v(xdut.sh_on) v(xdut.sh_onb) v(xdut.tie_on) v(xdut.tie_onb)
 .endc
 .end

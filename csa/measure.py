@@ -351,3 +351,43 @@ def settling(time, values, start, window, band=0.01, flatness=1e-3):
     share = excess[last] / (excess[last] - excess[last + 1])
     entered = time[last] + share * (time[last + 1] - time[last])
     return Settling(final, max(float(entered) - start, 0.0))
+
+
+
+# conduction intervals
+
+def positive_intervals(time, margin, start):
+    """Intervals after start where margin > 0, each edge interpolated between samples."""
+    time, margin = _curve(time, margin)
+    if not time[0] < start < time[-1]:
+        raise MeasurementError(f"start {start:.4g} s lies outside the run ({time[0]:.4g} .. {time[-1]:.4g} s)")
+    first = int(np.searchsorted(time, start, side="right"))
+    margin = np.concatenate(([np.interp(start, time, margin)], margin[first:]))
+    time = np.concatenate(([start], time[first:]))
+
+    positive = margin > 0
+    intervals = []
+    opened = time[0] if positive[0] else None
+    for i in range(1, time.size):
+        if positive[i] == positive[i - 1]:
+            continue
+        edge = time[i - 1] + (time[i] - time[i - 1]) * margin[i - 1] / (margin[i - 1] - margin[i])
+        if positive[i]:
+            opened = edge
+        else:
+            intervals.append((opened, edge))
+            opened = None
+    if opened is not None:
+        intervals.append((opened, time[-1]))
+    return intervals
+
+
+def overlap_and_gap(first, second):
+    """Total time both interval lists hold, and the shortest time between an end of one and a start of the other."""
+    overlap = 0.0
+    gap = np.inf
+    for start_a, end_a in first:
+        for start_b, end_b in second:
+            overlap += max(0.0, min(end_a, end_b) - max(start_a, start_b))
+            gap = min(gap, max(0.0, start_b - end_a, start_a - end_b))
+    return overlap, gap

@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from csa import measure, rawfile
-from csa.post import function, openloop, report, stability, startup
+from csa.post import abort, failsafe, function, openloop, report, stability, startup
 from raw_writer import write_raw
 from test_measure import two_pole_margin
 
@@ -294,3 +294,153 @@ def test_startup_bad_raw_file_fails(tmp_path):
     folder = startup_case("above", tmp_path / "second")
     edit(folder / "startup.raw", "Transient", **{"i(injector)": None})
     fails(run_post("startup", folder=folder), "no vector 'i(injector)'")
+
+
+# abort: gate waveforms of known crossings, in ns, edges of 1 V/ns on a 3.3 V supply
+
+def ramp(start, rising):
+    return [(start, 0.0 if rising else 3.3), (start + 3.3, 3.3 if rising else 0.0)]
+
+
+def gate_record(path, shunt_edges, tie_edges, shunt_bar_edges=None, tie_bar_edges=None):
+    """Each gate pair starts in its given state and toggles at each edge time; the p half's edges
+    default to the n half's."""
+    time = np.union1d(np.arange(0.0, 40001.0, 10.0), np.arange(9990.0, 10020.0, 0.1))
+    time = np.union1d(time, np.arange(29985.0, 30010.0, 0.1))
+    time = np.union1d(time, np.arange(33995.0, 34020.0, 0.1))
+    supply = np.minimum(time / 1000.0, 1.0) * 3.3
+
+    def level(start_on, edges):
+        points = [(0.0, 3.3 if start_on else 0.0)]
+        on = start_on
+        for edge in edges:
+            points += ramp(edge, rising=not on)
+            on = not on
+        points.append((40001.0, points[-1][1]))
+        times, values = zip(*points)
+        return np.minimum(np.interp(time, times, values), supply)
+
+    vectors = {"time": time * 1e-9, "v(vdd)": supply}
+    for name, start_on, edges, bar_edges in (("sh", True, shunt_edges, shunt_bar_edges),
+                                              ("tie", False, tie_edges, tie_bar_edges)):
+        vectors[f"v(xdut.{name}_on)"] = level(start_on, edges)
+        vectors[f"v(xdut.{name}_onb)"] = supply - level(start_on, bar_edges if bar_edges is not None else edges)
+    write_raw(path, "Transient Analysis", vectors)
+
+
+SHUNT_EDGES = [10000.0, 30000.0, 34000.0]
+TIE_EDGES = [10005.0, 29990.0, 34010.0]
+
+
+def abort_case(tmp_path, **changes):
+    folder = tmp_path / "abort"
+    folder.mkdir(parents=True)
+    arguments = dict(shunt_edges=SHUNT_EDGES, tie_edges=TIE_EDGES)
+    arguments.update(changes)
+    gate_record(folder / "abort.raw", **arguments)
+    return folder
+
+
+@pytest.mark.parametrize("tie_edges, gap", [
+    (TIE_EDGES, 10005.5 - 10002.8),
+    ([10005.0, 29997.0, 34010.0], 30000.5 - 29999.8),
+])
+def test_abort_break_before_make_has_no_overlap(tie_edges, gap, tmp_path):
+    values = figures("abort", abort.abort, abort_case(tmp_path, tie_edges=tie_edges))
+    assert values["overlap_ns"] == 0
+    assert values["gap_ns"] == pytest.approx(gap, abs=1e-6)
+
+
+@pytest.mark.parametrize("changes, overlap", [
+    ({"tie_bar_edges": [9999.5, 29990.0, 34010.0]}, 10002.8 - 10000.0),
+    ({"shunt_bar_edges": [10000.0, 29990.0, 34000.0]}, 29992.8 - 29990.5),
+])
+def test_abort_overlap_through_either_p_half(changes, overlap, tmp_path):
+    values = figures("abort", abort.abort, abort_case(tmp_path, **changes))
+    assert values["overlap_ns"] == pytest.approx(overlap, abs=1e-6)
+    assert values["gap_ns"] == 0
+
+
+def test_abort_gates_that_never_switch_fail(tmp_path):
+    fails(run_post("abort", folder=abort_case(tmp_path, tie_edges=[])), "the tie gates conduct in 0 intervals")
+
+
+def test_abort_bad_raw_file_fails(tmp_path):
+    folder = abort_case(tmp_path)
+    cut_tail(folder / "abort.raw")
+    fails(run_post("abort", folder=folder), "file truncated")
+    folder = abort_case(tmp_path / "second")
+    edit(folder / "abort.raw", "Transient", **{"v(xdut.tie_onb)": None})
+    fails(run_post("abort", folder=folder), "no vector 'xdut.tie_onb'")
+
+
+# failsafe: five phases of a known gain error each, control lines as given
+
+PHASE_ENDS = [(10, 15), (20, 25), (30, 35), (40, 45), (60, 65)]
+
+
+def failsafe_record(path, gain_errors, test_lines=(), selected=("sh", "tie", "ladder", "sel3")):
+    """test_lines: (gate, phase) pairs whose line sits in its test state through that phase;
+    selected: gates in test state from 49 us to 53 us, the tap selected before VDDD is lost."""
+    time = np.arange(0.0, 65.0001, 0.02)
+    points = [(0.0, 0.1)]
+    for plus_end, minus_end in PHASE_ENDS:
+        points += [(plus_end, 0.1), (plus_end + 0.1, -0.1), (minus_end, -0.1), (minus_end + 0.1, 0.1)]
+    diff_source = np.interp(time, *zip(*points[:-1]))
+    phase = np.searchsorted([minus_end + 0.05 for _, minus_end in PHASE_ENDS], time).clip(0, 4)
+    sense = diff_source * 0.1
+    output = 1.2 + 10 * sense * (1 + np.asarray(gain_errors)[phase] / 100)
+
+    supply = np.full(time.size, 3.3)
+    vectors = {"time": time * 1e-6, "v(vdd)": supply, "v(out)": output, "v(inp)": 1.65 + sense,
+               "v(inn)": np.full(time.size, 1.65), "v(diff_src)": diff_source}
+    for gate in ("sh", "tie", "ladder", "sel0", "sel1", "sel2", "sel3"):
+        test = np.zeros(time.size, dtype=bool)
+        if gate in selected:
+            test |= (time >= 49) & (time <= 53)
+        for line, line_phase in test_lines:
+            if line == gate:
+                test |= phase == line_phase
+        on = test != (gate == "sh")
+        name = {"sh": "sh_on", "tie": "tie_on"}.get(gate, gate)
+        bar = {"sh": "sh_onb", "tie": "tie_onb", "ladder": "ladderb"}.get(gate, gate.replace("sel", "selb"))
+        vectors[f"v(xdut.{name})"] = np.where(on, 3.3, 0.0)
+        vectors[f"v(xdut.{bar})"] = np.where(on, 0.0, 3.3)
+    write_raw(path, "Transient Analysis", vectors)
+
+
+def failsafe_case(tmp_path, gain_errors=(0.1, 0.2, 0.3, 0.4, 0.5), **changes):
+    folder = tmp_path / "failsafe"
+    folder.mkdir(parents=True)
+    failsafe_record(folder / "failsafe.raw", gain_errors, **changes)
+    return folder
+
+
+@pytest.mark.parametrize("gain_errors, worst", [((0.1, 0.9, 0.3, 0.4, 0.5), 0.9), ((0.1, 0.2, 0.3, 0.4, -1.2), 1.2)])
+def test_failsafe_worst_gain_error_in_any_phase(gain_errors, worst, tmp_path):
+    values = figures("failsafe", failsafe.failsafe, failsafe_case(tmp_path, gain_errors))
+    assert values["gain_error_pct"] == pytest.approx(worst, rel=1e-6)
+    assert values["lost_gain_error_pct"] == pytest.approx(abs(gain_errors[-1]), rel=1e-6)
+    assert values["gates_on"] == 0
+    assert values["lines_stuck"] == 0
+
+
+def test_failsafe_counts_lines_left_in_test(tmp_path):
+    case = failsafe_case(tmp_path, test_lines=[("tie", 0), ("sel1", 2), ("ladder", 4), ("sh", 4)])
+    values = figures("failsafe", failsafe.failsafe, case)
+    assert values["gates_on"] == 2
+    assert values["lines_stuck"] == 2
+
+
+@pytest.mark.parametrize("selected", [("sh", "tie", "ladder"), ("sh", "tie", "ladder", "sel3", "sel1")])
+def test_failsafe_tap_not_selected_alone_fails(selected, tmp_path):
+    fails(run_post("failsafe", folder=failsafe_case(tmp_path, selected=selected)), "tap 4 alone was never selected")
+
+
+def test_failsafe_bad_raw_file_fails(tmp_path):
+    folder = failsafe_case(tmp_path)
+    cut_tail(folder / "failsafe.raw")
+    fails(run_post("failsafe", folder=folder), "file truncated")
+    folder = failsafe_case(tmp_path / "second")
+    edit(folder / "failsafe.raw", "Transient", **{"v(xdut.selb2)": None})
+    fails(run_post("failsafe", folder=folder), "no vector 'xdut.selb2'")
