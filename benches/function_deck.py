@@ -44,7 +44,8 @@ def deck():
 .include $ROOT/spice/csa_opamp.spice
 .include $ROOT/spice/csa_top.spice
 
-vdd vdd 0 {{vdd}}
+* supply ramped from 0 V, as the operating point at full supply is fragile with the shifters' latches
+vdd vdd 0 pwl(0 0 1u {{vdd}})
 vddd vddd 0 {{vddd}}
 xdut vdd 0 vddd inp inn ref out ladder_en shunt_off tie_en tap0 tap1 tap2 tap3 csa_top
 cload out 0 10p

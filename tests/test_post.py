@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from csa import measure, rawfile
-from csa.post import abort, failsafe, function, openloop, report, stability, startup
+from csa.post import abort, failsafe, function, offset, openloop, report, stability, startup
 from raw_writer import write_raw
 from test_measure import two_pole_margin
 
@@ -444,3 +444,90 @@ def test_failsafe_bad_raw_file_fails(tmp_path):
     folder = failsafe_case(tmp_path / "second")
     edit(folder / "failsafe.raw", "Transient", **{"v(xdut.selb2)": None})
     fails(run_post("failsafe", folder=folder), "no vector 'xdut.selb2'")
+
+
+# offset: four taps of known offset, the test node off its loaded value by a known amount
+
+def loaded_tap(supply, reference, units):
+    """Nodal solution of the ladder with its switches, one tap gate and the network's load."""
+    conductances = {("vdd", "top"): 1 / offset.TOP_SWITCH, ("top", "tap"): 1 / ((32 - units) * offset.UNIT),
+                    ("tap", "bottom"): 1 / (units * offset.UNIT), ("bottom", "gnd"): 1 / offset.BOTTOM_SWITCH,
+                    ("tap", "test"): 1 / offset.TAP_GATE, ("test", "ref"): 1 / offset.LOAD}
+    nodes = ["top", "tap", "bottom", "test"]
+    fixed = {"vdd": supply, "gnd": 0.0, "ref": reference}
+    matrix = np.zeros((4, 4))
+    currents = np.zeros(4)
+    for (a, b), g in conductances.items():
+        for here, there in ((a, b), (b, a)):
+            if here in nodes:
+                i = nodes.index(here)
+                matrix[i, i] += g
+                if there in nodes:
+                    matrix[i, nodes.index(there)] -= g
+                else:
+                    currents[i] += g * fixed[there]
+    return np.linalg.solve(matrix, currents)[3]
+
+
+def offset_record(path, offsets_mv, node_errors_mv, selected=(0, 1, 2, 3), extra=None):
+    time = np.arange(0.0, 98.0001, 0.05)
+    supply = np.minimum(time, 1.0) * 3.3
+    reference = np.full(time.size, 1.2)
+    output = reference.copy()
+    test = reference.copy()
+    selects = [np.zeros(time.size) for _ in range(4)]
+    for index in range(4):
+        start = 14 + 21 * index
+        during = (time >= start) & (time <= start + 20)
+        if index in selected:
+            selects[index][during] = 3.3
+        if extra is not None and extra[0] == index:
+            selects[extra[1]][during] = 3.3
+        output[during] += 11 * offsets_mv[index] * 1e-3
+        units = offset.TAP_UNITS[index]
+        test[during] = loaded_tap(3.3, 1.2, units) + node_errors_mv[index] * 1e-3
+    vectors = {"time": time * 1e-6, "v(vdd)": supply, "v(out)": output, "v(ref)": reference, "v(xdut.test)": test,
+               "v(xdut.sh_on)": np.where(time < 10, supply, 0.0), "v(xdut.tie_on)": np.where(time > 14, 3.3, 0.0)}
+    vectors.update({f"v(xdut.sel{index})": select for index, select in enumerate(selects)})
+    write_raw(path, "Transient Analysis", vectors)
+
+
+def offset_case(tmp_path, offsets_mv=(1.5, -2.5, 0.7, 3.1), node_errors_mv=(4.0, -1.0, 2.0, -0.5), **changes):
+    folder = tmp_path / "offset"
+    folder.mkdir(parents=True)
+    offset_record(folder / "offset.raw", offsets_mv, node_errors_mv, **changes)
+    return folder
+
+
+@pytest.mark.parametrize("node_errors_mv, worst", [((4.0, -1.0, 2.0, -0.5), 4.0), ((0.5, -1.0, 2.0, -7.5), 7.5)])
+def test_offset_reads_each_tap_and_its_test_node(node_errors_mv, worst, tmp_path):
+    values = figures("offset", offset.offset, offset_case(tmp_path, node_errors_mv=node_errors_mv))
+    for tap, expected in enumerate((1.5, -2.5, 0.7, 3.1), start=1):
+        assert values[f"tap{tap}_mv"] == pytest.approx(expected, abs=1e-6)
+        assert values[f"node{tap}_mv"] == pytest.approx(node_errors_mv[tap - 1], abs=1e-6)
+    assert values["node_error_mv"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_offset_floating_test_node_is_far_from_every_tap(tmp_path):
+    # with the ladder off the test node settles at about (REF + OUT)/2, 1.2 V here
+    errors = [1e3 * (1.2 - loaded_tap(3.3, 1.2, units)) for units in offset.TAP_UNITS]
+    values = figures("offset", offset.offset, offset_case(tmp_path, node_errors_mv=errors))
+    assert values["node_error_mv"] > 20
+    assert min(abs(error) for error in errors) > 20
+
+
+@pytest.mark.parametrize("changes, problem", [
+    ({"selected": (0, 1, 3)}, "tap 3 is selected 0 times"),
+    ({"extra": (1, 3)}, "tap 2 is not selected alone"),
+])
+def test_offset_wrong_selection_fails(changes, problem, tmp_path):
+    fails(run_post("offset", folder=offset_case(tmp_path, **changes)), problem)
+
+
+def test_offset_bad_raw_file_fails(tmp_path):
+    folder = offset_case(tmp_path)
+    cut_tail(folder / "offset.raw")
+    fails(run_post("offset", folder=folder), "file truncated")
+    folder = offset_case(tmp_path / "second")
+    edit(folder / "offset.raw", "Transient", **{"v(xdut.test)": None})
+    fails(run_post("offset", folder=folder), "no vector 'xdut.test'")
