@@ -278,13 +278,10 @@ def test_startup_settles_from_either_side(name, tmp_path):
     assert values["leak_pct"] == pytest.approx(1e-3, rel=1e-3)
 
 
-def test_startup_core_that_never_starts_reads_the_whole_run(tmp_path):
-    values = figures("startup", startup.startup, startup_case("dead", tmp_path))
+@pytest.mark.parametrize("name", ["dead", "drift"])
+def test_startup_core_that_never_settles_reads_the_whole_run(name, tmp_path):
+    values = figures("startup", startup.startup, startup_case(name, tmp_path))
     assert values["settle_us"] == pytest.approx(24 - 2.7 / 3.3 * 1, rel=1e-4)
-
-
-def test_startup_drifting_core_fails(tmp_path):
-    fails(run_post("startup", folder=startup_case("drift", tmp_path)), "still drifts")
 
 
 def test_startup_bad_raw_file_fails(tmp_path):

@@ -6,6 +6,7 @@ from csa.post import report
 RAMP_END_V = 2.7
 FINAL_WINDOW = 2e-6
 BAND = 0.01
+FLATNESS = 1e-3
 
 # below this drop across the core resistor the core has not started
 CORE_RUNNING_V = 5e-3
@@ -20,10 +21,13 @@ def startup(folder):
     try:
         ramp_end = measure.rising_crossing(time, supply, RAMP_END_V)
         final = measure.window_mean(time, core, time[-1] - FINAL_WINDOW, time[-1])
-        if abs(final) < CORE_RUNNING_V:
+        before = measure.window_mean(time, core, time[-1] - 2 * FINAL_WINDOW, time[-1] - FINAL_WINDOW)
+
+        # a core that never started or still drifts at the end has not settled within the run
+        if abs(final) < CORE_RUNNING_V or abs(before / final - 1) > FLATNESS:
             settle = time[-1] - ramp_end
         else:
-            settle = measure.settling(time, core, ramp_end, FINAL_WINDOW, BAND).time
+            settle = measure.settling(time, core, ramp_end, FINAL_WINDOW, BAND, FLATNESS).time
         leak = (measure.window_mean(time, injector, time[-1] - FINAL_WINDOW, time[-1])
                 / measure.window_mean(time, branch, time[-1] - FINAL_WINDOW, time[-1]))
     except measure.MeasurementError as error:
