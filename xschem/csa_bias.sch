@@ -49,16 +49,16 @@ C {lab_pin.sym} 880 0 0 0 {name=l24 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 30 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {VCN, a weak-inversion VSG plus a PTAT drop, nearly flat over temperature} 1160 -380 0 0 0.2 0.2 {}
-T {so the n cascodes keep the same headroom above a VGS that falls when hot} 1160 -360 0 0 0.2 0.2 {}
+T {fold nodes from 0.26 V at ss_cold to 0.34 V at ff_hot, low enough for the p pair with its inputs at 0.06 V} 1160 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MP4 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l28 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1220 -270 0 1 {name=l29 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 -300 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1220 -100 0 0 {name=R2 w=1u l=593u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -100 0 0 {name=R2 w=1u l=500u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -130 0 1 {name=l31 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 -70 0 1 {name=l32 sig_type=std_logic lab=Q}
-T {eleven core units} 1240 -50 0 0 0.2 0.2 {}
+T {9.3 core units} 1240 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 0 {name=MP5 l=2u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l33 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1180 100 0 0 {name=l34 sig_type=std_logic lab=VSS}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1220 130 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l36 sig_type=std_logic lab=Q}
 T {weak inversion, well on its source} 1160 160 0 0 0.2 0.2 {}
 T {VCP, current from the VCN headroom through MN4 near its zero-TC point} 1460 -380 0 0 0.2 0.2 {}
-T {R3 over R4 sets about 0.26 V across R3 at every corner} 1460 -360 0 0 0.2 0.2 {}
+T {R3 over R4 sets about 0.25 V across R3 at every corner} 1460 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1520 -300 0 0 {name=R3 w=1u l=140.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -330 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -270 0 1 {name=l38 sig_type=std_logic lab=SP}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1520 70 0 1 {name=l43 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1480 100 0 0 {name=l44 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1520 130 0 1 {name=l45 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1520 100 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1520 300 0 0 {name=R4 w=1u l=81u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 300 0 0 {name=R4 w=1u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 270 0 1 {name=l47 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1520 330 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {start-up, released by a copy of the core current} 1760 -380 0 0 0.2 0.2 {}
