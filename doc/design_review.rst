@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second review added two cases on the test mode. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures are from the schematic, with the run named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With VDD on and VDDD at 0 V the shifter latches settle by mismatch, and with an active-low shunt enable a clean 0 opens the shunt.
+     - fatal
+     - Every control line is active high for a test action, so all zeros is normal mode. Each shifter has an hv clear that forces its latch to 0 while VDDD is absent.
+     - Run. failsafe at four corners, VDDD absent at power-up and stepped 1.2 → 0 → 1.08 V: gain error at most 0.047 % (ss_hot), no tie, tap or ladder switch on.
+   * - 2
+     - Total gm dips to 0.83 of its end value at each handover (ratio 1.207 for ideal devices), and body effect, DIBL and Zener sizing add to it.
+     - serious
+     - n pair and Zener NMOS at L = 2 um, PMOS wells on the tail node, Zener from the pair's fingers, n tail ratio centred by a gm sweep over the four corners.
+     - Run. openloop at four corners with 5 mV refinement: ratio 1.204 (ss_hot) to 1.220 (ff_hot). ``make gm-sweep`` with the Zener ±10 % and the tail ratio ±5 %: worst 1.293 at tt with the tail 5 % wide (``doc/gmsweep.txt``). Extracted core not yet run.
+   * - 3
+     - With I0 = 2.5 uA and Cc = 5.5 pF the GBW at ss_hot is only 14 % above the 2 MHz row.
+     - serious
+     - I0 = 3 uA and Cc near 5 pF. Output pole placed for the ff_hot peak.
+     - Run. openloop gbw_min 2.54 MHz at ss_hot and 2.81 MHz at ss_cold. stability at ff_hot: 75.9 deg at mid-range, the lowest margin of any corner.
+   * - 4
+     - Per-device mismatch taken as a pair figure makes the offset 4.24 mV, and a 30-sample sigma can read 1.21 times high.
+     - serious
+     - Budget from per-instance figures: amplifier 2.9 mV, network and gates 1.0 mV, total 3.1 mV.
+     - Run. offset, 30 samples at tt: sigma 1.00, 0.80, 0.82 and 0.78 mV at the four taps. The 200-sample run is not yet run.
+   * - 5
+     - A 10 MHz tester clock gives SETTLE about two closed-loop time constants, so strobes read an unsettled output.
+     - serious
+     - Tester clock at most 1 MHz, SETTLE = 16 us, open step 4 us.
+     - Not yet run: the sequencer and the sequence bench are not built. At tt the lowest open-loop GBW is 3.45 MHz, so the closed-loop time constant 11/(2π·GBW) is 0.51 us and 16 us is 32 time constants.
+   * - 6
+     - The always-on gate in R2 cancels the shunt gate's Ron only in part, and the residual peaks between the usual test points.
+     - serious
+     - Shunt gate Ron at most 150 ohm anywhere in the range at ss_cold, main gate ten unit gates, R2 gate one. Eight shunt common modes including the worst point.
+     - Run. tgate bench: 122 ohm at ss_cold, 134 ohm at ss_hot. function bench: 0.074 % at tt (worst at 2.51 V), 0.090 % at ss_cold, 0.084 % at ss_hot, 0.094 % at ff_hot. The ff_hot figure was 0.98 % at 0 V with a −50 mV sense voltage until the fold nodes were lowered (see the failure notes). The REF and 50 mV common-mode crossing runs are not yet run.
+   * - 7
+     - When TM falls during a tap, the seven shifters flip together and a shunt gate turns on before a tie gate is off, shorting the ladder into the shunt.
+     - minor
+     - hv interlock: a shunt gate closes only after both tie gates are off, and the reverse.
+     - Run. abort at four corners: no overlap, and at least 2.2 ns between one pair turning off and the other turning on (tt). The planted fault without the cross-coupling reads 1.5 ns of overlap.
+   * - 8
+     - A release device driven by the weak-inversion core never turns fully off, and settle_us cannot see the leak.
+     - minor
+     - The start-up injector is released by a mirrored copy of the core current.
+     - Run. startup at four corners: settled in 1.30 to 1.36 us, the injector carries at most 0.001 % of the core current.
+   * - 9
+     - REF at 0.2 V with a 0 V shunt puts the amplifier inputs at 0.018 V.
+     - minor
+     - REF range 1.1 V to 1.3 V.
+     - Not yet run: the REF crossing runs are on the pending list.
+   * - 10
+     - Icarus through d_cosim writes 0 to every input at time 0, so TM low gives no edge for the asynchronous clear.
+     - minor
+     - Logic benches raise TM at time 0 and drop it at 10 ns.
+     - Not yet run: the sequencer is not built.
+   * - 11
+     - A 5 kohm ladder unit lets tap 3 sag to 0.54·VDD under the network's load.
+     - minor
+     - Ladder unit of 1 kohm (rppd 2 um by 7.4 um).
+     - Run. offset prints each loaded test-node voltage against its expected value: at most 2.6 mV off over 30 samples at tt, and 6.2 mV at ss_hot without mismatch.
+   * - 12
+     - hv NMOS flicker noise takes the input noise over the 40 nV/rtHz stretch row at ss_hot.
+     - minor
+     - n pair WL of 800 um², long summing-stage mirror.
+     - Run. noise at four corners: 42.0 nV/rtHz at tt and 55.3 at ss_hot, stretch row unmet. The summing stage's top sources and mirror give 34 nV/rtHz of it at tt, the pairs 10 and 12. The next step is top sources with a lower gm for their current.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With the ladder enable inverted, the test node floats at (REF + OUT)/2 and every offset row still passes, while the ladder draws about 100 uA in normal mode under the 500 uA row.
+     - serious
+     - The offset bench measures the test node at every strobe against the tap's loaded voltage (row offset_test_node, at most 20 mV), and the supply bench measures the ladder's current with every line low (row ladder_off, at most 1 uA).
+     - Fixed, and run. offset_test_node reads at most 2.6 mV over 30 samples, and 1.95 V with the ladder enable swapped by a planted fault. ladder_off reads at most 0.006 µA, and 123 µA under the same fault. The sequence bench gets the same test-node check when the sequencer is built.
+   * - 2
+     - VDDD is lost during a tap. A plain cross-coupled shifter keeps its 1, so the shunt stays open and the ladder stays on.
+     - serious
+     - The shifter's clear is a long PMOS pair from VDD, gated by VDDD, that pulls the node which IN discharges back high when VDDD is absent, and an NMOS driven by that node which pulls the output side low. It overrides the latch and needs no control line to be low first.
+     - Fixed, and run. failsafe selects tap 4 with every line at 1.08 V and then removes VDDD with the lines still high. No line is left in test state at any corner, and the gain error afterwards is at most 0.037 %. A planted fault with the clear gated from VDD leaves four lines in test state.
