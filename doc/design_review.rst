@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second review added two cases on the test mode. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures are from the schematic, with the run named.
+The plan was reviewed before design work began, and a second review added two cases on the test mode. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures are from the schematic, made by ``signoff run signoff/senseamp.toml``, and each names its bench.
 
 First review
 ------------

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was brought up, with its cause and its fix. Figures are from the schematic.
+Each failure met while the first cut was brought up, with its cause and its fix. Figures are from the schematic, made with ``signoff sim`` on the bench and at the corner named.
 
 Input stage
 -----------
