@@ -284,15 +284,6 @@ def test_startup_core_that_never_settles_reads_the_whole_run(name, tmp_path):
     assert values["settle_us"] == pytest.approx(24 - 2.7 / 3.3 * 1, rel=1e-4)
 
 
-def test_startup_bad_raw_file_fails(tmp_path):
-    folder = startup_case("startup", tmp_path)
-    cut_tail(folder / "startup.raw")
-    fails(run_post("startup", folder=folder), "file truncated")
-    folder = startup_case("above", tmp_path / "second")
-    edit(folder / "startup.raw", "Transient", **{"i(injector)": None})
-    fails(run_post("startup", folder=folder), "no vector 'i(injector)'")
-
-
 # abort: gate waveforms of known crossings, in ns, edges of 1 V/ns on a 3.3 V supply
 
 def ramp(start, rising):
@@ -362,15 +353,6 @@ def test_abort_gates_that_never_switch_fail(tmp_path):
     fails(run_post("abort", folder=abort_case(tmp_path, tie_edges=[])), "the tie gates conduct in 0 intervals")
 
 
-def test_abort_bad_raw_file_fails(tmp_path):
-    folder = abort_case(tmp_path)
-    cut_tail(folder / "abort.raw")
-    fails(run_post("abort", folder=folder), "file truncated")
-    folder = abort_case(tmp_path / "second")
-    edit(folder / "abort.raw", "Transient", **{"v(xdut.tie_onb)": None})
-    fails(run_post("abort", folder=folder), "no vector 'xdut.tie_onb'")
-
-
 # failsafe: five phases of a known gain error each, control lines as given
 
 PHASE_ENDS = [(10, 15), (20, 25), (30, 35), (40, 45), (60, 65)]
@@ -432,15 +414,6 @@ def test_failsafe_counts_lines_left_in_test(tmp_path):
 @pytest.mark.parametrize("selected", [("sh", "tie", "ladder"), ("sh", "tie", "ladder", "sel3", "sel1")])
 def test_failsafe_tap_not_selected_alone_fails(selected, tmp_path):
     fails(run_post("failsafe", folder=failsafe_case(tmp_path, selected=selected)), "tap 4 alone was never selected")
-
-
-def test_failsafe_bad_raw_file_fails(tmp_path):
-    folder = failsafe_case(tmp_path)
-    cut_tail(folder / "failsafe.raw")
-    fails(run_post("failsafe", folder=folder), "file truncated")
-    folder = failsafe_case(tmp_path / "second")
-    edit(folder / "failsafe.raw", "Transient", **{"v(xdut.selb2)": None})
-    fails(run_post("failsafe", folder=folder), "no vector 'xdut.selb2'")
 
 
 # offset: four taps of known offset, the test node off its loaded value by a known amount
@@ -521,10 +494,18 @@ def test_offset_wrong_selection_fails(changes, problem, tmp_path):
     fails(run_post("offset", folder=offset_case(tmp_path, **changes)), problem)
 
 
-def test_offset_bad_raw_file_fails(tmp_path):
-    folder = offset_case(tmp_path)
-    cut_tail(folder / "offset.raw")
-    fails(run_post("offset", folder=folder), "file truncated")
-    folder = offset_case(tmp_path / "second")
-    edit(folder / "offset.raw", "Transient", **{"v(xdut.test)": None})
-    fails(run_post("offset", folder=folder), "no vector 'xdut.test'")
+# transient posts: a truncated file or a missing vector fails
+
+@pytest.mark.parametrize("name, make_case, vector, asked", [
+    ("startup", lambda path: startup_case("startup", path), "i(injector)", "i(injector)"),
+    ("abort", abort_case, "v(xdut.tie_onb)", "xdut.tie_onb"),
+    ("failsafe", failsafe_case, "v(xdut.selb2)", "xdut.selb2"),
+    ("offset", offset_case, "v(xdut.test)", "xdut.test"),
+])
+def test_transient_post_bad_raw_file_fails(name, make_case, vector, asked, tmp_path):
+    folder = make_case(tmp_path)
+    cut_tail(folder / f"{name}.raw")
+    fails(run_post(name, folder=folder), "file truncated")
+    folder = make_case(tmp_path / "second")
+    edit(folder / f"{name}.raw", "Transient", **{vector: None})
+    fails(run_post(name, folder=folder), f"no vector '{asked}'")
