@@ -63,12 +63,15 @@ let amplifier = onoise_spectrum^2 - network - gates
 * a wrong gain means a wrong operating point, and a silent rppd a wrong model, so neither may give a figure
 if abs(gain - 10) > 0.5
   echo "Error: gain at 10 kHz is $&gain, not 10"
+  quit 1
 end
 if sqrt(network)/gain < 10n
   echo "Error: the network resistors make almost no noise"
+  quit 1
 end
 if amplifier < 0
   echo "Error: the network and gates make more noise than the whole"
+  quit 1
 end
 
 let input_nv = inoise_spectrum*1e9
