@@ -7,15 +7,20 @@ A rail-to-rail current-sense amplifier, hard IP for a power-management chip on I
 from a 2.7 V to 3.6 V supply over −40 °C to 125 °C. The input stage is a weak-inversion constant-gm stage: complementary sg13_hv pairs share their tails through a diode-connected PMOS/NMOS Zener, which takes the spare current at mid-range and hands it to the surviving pair near either rail. The unity-gain bandwidth therefore stays within 30 % from rail to rail. The rest is plain: a beta-multiplier bias with start-up, a folded-cascode summing stage, a class-AB output stage with Miller compensation into 10 pF and an rppd difference network for the gain of 10. A test mode ties both inputs to one of four ladder taps, so the offset can be read as the pairs hand over.
 
 ```
- INP ──[shunt gate]──┬─ R1 ──┬──────── R2 ── REF
-                     │       │ +
- INN ──[shunt gate]──┼─ R1 ──┼─┐  ┌──────────┐  ┌─────────┐  ┌──────────┐
-                     │       │ └─►│ csa_gm   ├─►│ csa_    ├─►│ csa_     ├──┬── OUT (10 pF)
-              [tie gates]  ┌─┴ R2 ───────────────────────────  output    │  │
-                     │     │ −   └──────────┘  │ summing │  └────┬─────┘  │
-   csa_ladder ─[tap gates 1..4]─ test node     └─────────┘   Cc ─┴────────┘
-   (on in test only)             csa_bias (beta multiplier, start-up) ─► every block
-   LADDER_EN, SHUNT_OFF, TIE_EN, TAP[3:0] (1.2 V) ─► csa_shifter ×7 ─► csa_interlock, gates, ladder
+        shunt gate        R1 10 kΩ              R2 100 kΩ
+ INP ─────[TG]───── SP ───/\/\/───┬─────────────/\/\/────────── REF
+                                  │ AP
+                          ┌───────┴─────────────────────────────┐
+                          │ csa_opamp                           │
+                          │ csa_gm ─► csa_summing ─► csa_output ├──┬── OUT (10 pF, ADC)
+                          └───────┬─────────────────────────────┘  │
+                                  │ AM                             │
+ INN ─────[TG]───── SN ───/\/\/───┴─────────────/\/\/──────────────┘
+        shunt gate        R1 10 kΩ              R2 100 kΩ
+
+ SP, SN ──[TG tie gates]── test node ──[TG tap gates × 4]── csa_ladder (32 × 1 kΩ, on in test only)
+ csa_bias (beta multiplier, start-up) ──► every analog block
+ LADDER_EN, SHUNT_OFF, TIE_EN, TAP[3:0] (1.2 V) ──► csa_shifter × 7 ──► csa_interlock, gates, ladder
 ```
 
 ## Results
@@ -60,7 +65,7 @@ Two commands, from a clone on a machine with the tools below:
     make typical     # builds the netlists and runs every bench at tt, printing its figures
     make test        # installs the Python packages and runs the measurement tests
 
-`.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole run takes about 8 minutes on 8 cores.
+`.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole run takes about 10 minutes on 8 cores.
 
 ## Tools
 
