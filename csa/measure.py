@@ -324,21 +324,11 @@ def rising_crossing(time, values, level):
     return float(np.interp(level, values[i - 1:i + 1], time[i - 1:i + 1]))
 
 
-class Settling(NamedTuple):
-    final: float
-    time: float
-
-
-def settling(time, values, start, window, band=0.01, flatness=1e-3):
-    """Final value over the last window, and the time after start from which values stay within band of it."""
+def settling(time, values, start, final, band=0.01):
+    """Time after start from which values stay within band of their final value."""
     time, values = _curve(time, values)
-    end = time[-1]
-    if window <= 0 or end - 2 * window <= start:
-        raise MeasurementError(f"a run to {end:.4g} s leaves no room for two {window:.4g} s windows after {start:.4g} s")
-    final = window_mean(time, values, end - window, end)
-    before = window_mean(time, values, end - 2 * window, end - window)
-    if final == 0 or abs(before / final - 1) > flatness:
-        raise MeasurementError(f"the signal still drifts over the last two windows ({before:.6g} then {final:.6g})")
+    if final == 0:
+        raise MeasurementError("a final value of zero gives no relative band")
 
     excess = np.abs(values / final - 1) - band
     excess[time < start] = np.inf
@@ -346,15 +336,20 @@ def settling(time, values, start, window, band=0.01, flatness=1e-3):
         raise MeasurementError("the signal ends outside its own settling band")
     outside = np.flatnonzero(excess > 0)
     if outside.size == 0 or not np.isfinite(excess[outside[-1]]):
-        return Settling(final, 0.0)
+        return 0.0
     last = int(outside[-1])
     share = excess[last] / (excess[last] - excess[last + 1])
     entered = time[last] + share * (time[last + 1] - time[last])
-    return Settling(final, max(float(entered) - start, 0.0))
-
+    return max(float(entered) - start, 0.0)
 
 
 # conduction intervals
+
+def conduction_margin(supply, gate, gate_bar, drive):
+    """Positive while either half of a transmission gate conducts: its n gate above drive,
+    or its p gate more than drive below the supply."""
+    return np.maximum(gate - drive, supply - drive - gate_bar)
+
 
 def positive_intervals(time, margin, start):
     """Intervals after start where margin > 0, each edge interpolated between samples."""

@@ -1,7 +1,5 @@
 import os
 
-import numpy as np
-
 from csa import measure, rawfile
 from csa.post import report
 
@@ -16,8 +14,8 @@ SWITCHINGS = 2
 
 def conduction(plot, time, on, on_bar):
     """Positive while either half of a gate pair conducts."""
-    supply = report.along(plot, "vdd")
-    margin = np.maximum(report.along(plot, on) - GATE_DRIVE_V, supply - GATE_DRIVE_V - report.along(plot, on_bar))
+    margin = measure.conduction_margin(report.along(plot, "vdd"), report.along(plot, on), report.along(plot, on_bar),
+                                       GATE_DRIVE_V)
     return measure.positive_intervals(time, margin, START)
 
 

@@ -36,7 +36,7 @@ def line_states(plot):
         if line == "shunt_open":
             states[line] = (on < supply - GATE_DRIVE_V) | (on_bar > GATE_DRIVE_V)
         else:
-            states[line] = (on > GATE_DRIVE_V) | (on_bar < supply - GATE_DRIVE_V)
+            states[line] = measure.conduction_margin(supply, on, on_bar, GATE_DRIVE_V) > 0
     return states
 
 

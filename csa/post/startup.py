@@ -20,6 +20,9 @@ def startup(folder):
 
     try:
         ramp_end = measure.rising_crossing(time, supply, RAMP_END_V)
+        if time[-1] - 2 * FINAL_WINDOW <= ramp_end:
+            raise measure.MeasurementError(f"a run to {time[-1]:.4g} s leaves no room for two {FINAL_WINDOW:.4g} s "
+                                           f"windows after the ramp at {ramp_end:.4g} s")
         final = measure.window_mean(time, core, time[-1] - FINAL_WINDOW, time[-1])
         before = measure.window_mean(time, core, time[-1] - 2 * FINAL_WINDOW, time[-1] - FINAL_WINDOW)
 
@@ -27,7 +30,7 @@ def startup(folder):
         if abs(final) < CORE_RUNNING_V or abs(before / final - 1) > FLATNESS:
             settle = time[-1] - ramp_end
         else:
-            settle = measure.settling(time, core, ramp_end, FINAL_WINDOW, BAND, FLATNESS).time
+            settle = measure.settling(time, core, ramp_end, final, BAND)
         leak = (measure.window_mean(time, injector, time[-1] - FINAL_WINDOW, time[-1])
                 / measure.window_mean(time, branch, time[-1] - FINAL_WINDOW, time[-1]))
     except measure.MeasurementError as error:
