@@ -21,8 +21,7 @@ xbuftap1 tap1 low vddd 0 sg13g2_buf_1
 xbuftap2 tap2 low vddd 0 sg13g2_buf_1
 xbuftap3 tap3 select vddd 0 sg13g2_buf_1
 
-vref refsource 0 1.2
-rref refsource ref 10
+.include $ROOT/benches/reference.inc
 
 * shunt at mid-supply, +10 mV then -10 mV after each logic supply step (0.1 A)
 vcm cm_src 0 pwl(0 0 1u {vdd/2})

@@ -50,18 +50,8 @@ vddd vddd 0 {{vddd}}
 xdut vdd 0 vddd inp inn ref out ladder_en shunt_off tie_en tap0 tap1 tap2 tap3 csa_top
 cload out 0 10p
 
-* normal mode, every control line low from the logic supply
-vlow low 0 0
-xbufladder ladder_en low vddd 0 sg13g2_buf_1
-xbufshunt shunt_off low vddd 0 sg13g2_buf_1
-xbuftie tie_en low vddd 0 sg13g2_buf_1
-xbuftap0 tap0 low vddd 0 sg13g2_buf_1
-xbuftap1 tap1 low vddd 0 sg13g2_buf_1
-xbuftap2 tap2 low vddd 0 sg13g2_buf_1
-xbuftap3 tap3 low vddd 0 sg13g2_buf_1
-
-vref refsource 0 1.2
-rref refsource ref 10
+.include $ROOT/benches/normal_mode.inc
+.include $ROOT/benches/reference.inc
 
 * shunt at its common mode, sense current from diff_src in amperes
 vcm cm_src 0 {pwl(cm_points)}

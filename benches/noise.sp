@@ -5,19 +5,8 @@ noise of csa_top at gain 10, referred to the shunt
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* control lines low through kit buffers
-vlow low 0 0
-xbuffer_ladder ladder_en low vddd 0 sg13g2_buf_1
-xbuffer_shunt shunt_off low vddd 0 sg13g2_buf_1
-xbuffer_tie tie_en low vddd 0 sg13g2_buf_1
-xbuffer_tap0 tap0 low vddd 0 sg13g2_buf_1
-xbuffer_tap1 tap1 low vddd 0 sg13g2_buf_1
-xbuffer_tap2 tap2 low vddd 0 sg13g2_buf_1
-xbuffer_tap3 tap3 low vddd 0 sg13g2_buf_1
-
-* reference from 10 ohm
-vref ref_source 0 1.2
-rref ref_source ref 10
+.include $ROOT/benches/normal_mode.inc
+.include $ROOT/benches/reference.inc
 
 * shunt at mid-range, the sense voltage behind the 0.1 ohm shunt
 vcm inn 0 {vdd/2}

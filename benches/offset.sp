@@ -8,8 +8,7 @@ vddd vddd 0 {vddd}
 xdut vdd 0 vddd inp inn ref out ladder_en shunt_off tie_en tap0 tap1 tap2 tap3 csa_top
 cload out 0 10p
 
-vref refsource 0 1.2
-rref refsource ref 10
+.include $ROOT/benches/reference.inc
 
 * shunt at mid-supply with no current, cut off by the shunt gates in test mode
 vcm cm_src 0 pwl(0 0 1u {vdd/2})

@@ -13,8 +13,7 @@ xgatep inp sp vdd 0 vdd 0 csa_tgate
 xgaten inn sn vdd 0 vdd 0 csa_tgate
 
 * reference and shunt
-vref refsource 0 1.2
-rref refsource ref 10
+.include $ROOT/benches/reference.inc
 vcm inn 0 dc 0
 rshunt inp inn 0.1
 
