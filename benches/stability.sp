@@ -25,7 +25,7 @@ set names = ( low mid high )
 set k = 1
 foreach level $low $mid $high
   alter vin dc = $level
-  ac dec 40 1k 1g
+  ac dec 40 0.01 1g
   let t = -v(out)/v(x)
   write pm_{$names[$k]}.raw t
   let next = $k + 1

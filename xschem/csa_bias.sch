@@ -48,89 +48,98 @@ C {lab_pin.sym} 920 -30 0 1 {name=l23 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 880 0 0 0 {name=l24 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 30 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {VCN, a weak-inversion VSG plus a PTAT drop, nearly flat over temperature} 1160 -380 0 0 0.2 0.2 {}
-T {fold nodes from 0.26 V at ss_cold to 0.34 V at ff_hot, low enough for the p pair with its inputs at 0.06 V} 1160 -360 0 0 0.2 0.2 {}
+T {VCN, a replica of MN10 on half the p-pair replica plus a PTAT step} 1160 -380 0 0 0.2 0.2 {}
+T {fold nodes 0.27 V at ff_hot to 0.34 V at ss_cold, midway between the mirror and the p pair} 1160 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MP4 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l28 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1220 -270 0 1 {name=l29 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 -300 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1220 -100 0 0 {name=R2 w=1u l=500u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=MNC l=1u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l31 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1220 -70 0 1 {name=l32 sig_type=std_logic lab=Q}
-T {9.3 core units} 1240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 0 {name=MP5 l=2u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 1 {name=l33 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1180 100 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 130 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 100 0 1 {name=l36 sig_type=std_logic lab=Q}
-T {weak inversion, well on its source} 1160 160 0 0 0.2 0.2 {}
-T {VCP, current from the VCN headroom through MN4 near its zero-TC point} 1460 -380 0 0 0.2 0.2 {}
-T {R3 over R4 sets about 0.25 V across R3 at every corner} 1460 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 -300 0 0 {name=R3 w=1u l=140.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1520 -330 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 -270 0 1 {name=l38 sig_type=std_logic lab=SP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -100 0 0 {name=MP6 l=1u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -130 0 1 {name=l39 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1480 -100 0 0 {name=l40 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1520 -70 0 1 {name=l41 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1520 -100 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {quarter of a p cascode} 1460 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=MN4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 1 {name=l43 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1480 100 0 0 {name=l44 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1520 130 0 1 {name=l45 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1520 100 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1520 300 0 0 {name=R4 w=1u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1520 270 0 1 {name=l47 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1520 330 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {start-up, released by a copy of the core current} 1760 -380 0 0 0.2 0.2 {}
-T {pull-up below the smallest unit current} 1760 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=MPS l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -330 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 -300 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 -270 0 1 {name=l51 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 1820 -300 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {one n unit, pulls SU to a few mV once the core runs} 1760 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MNS l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l53 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 1780 0 0 0 {name=l54 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1820 30 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 0 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {injector, pulls VBP down while SU is high} 2060 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MNI l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l57 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2080 0 0 0 {name=l58 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 2120 30 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 0 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 2400 -380 0 0 0.2 0.2 {}
-C {capa.sym} 2400 -300 0 0 {name=CW1 value=20f m=1}
-C {lab_pin.sym} 2400 -330 0 0 {name=l61 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2400 -270 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {capa.sym} 2500 -300 0 0 {name=CW2 value=20f m=1}
-C {lab_pin.sym} 2500 -330 0 0 {name=l63 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2500 -270 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {capa.sym} 2600 -300 0 0 {name=CW3 value=20f m=1}
-C {lab_pin.sym} 2600 -330 0 0 {name=l65 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 2600 -270 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {capa.sym} 2700 -300 0 0 {name=CW4 value=20f m=1}
-C {lab_pin.sym} 2700 -330 0 0 {name=l67 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 2700 -270 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {capa.sym} 2400 -100 0 0 {name=CW5 value=5f m=1}
-C {lab_pin.sym} 2400 -130 0 0 {name=l69 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 2400 -70 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {capa.sym} 2500 -100 0 0 {name=CW6 value=5f m=1}
-C {lab_pin.sym} 2500 -130 0 0 {name=l71 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 2500 -70 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {capa.sym} 2600 -100 0 0 {name=CW7 value=5f m=1}
-C {lab_pin.sym} 2600 -130 0 0 {name=l73 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2600 -70 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {capa.sym} 2700 -100 0 0 {name=CW8 value=5f m=1}
-C {lab_pin.sym} 2700 -130 0 0 {name=l75 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 2700 -70 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 -100 0 0 {name=CW9 value=5f m=1}
-C {lab_pin.sym} 2800 -130 0 0 {name=l77 sig_type=std_logic lab=T}
-C {lab_pin.sym} 2800 -70 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {capa.sym} 2900 -100 0 0 {name=CW10 value=5f m=1}
-C {lab_pin.sym} 2900 -130 0 0 {name=l79 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 2900 -70 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 -100 0 0 {name=l32 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1220 -70 0 1 {name=l33 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1220 -100 0 1 {name=l34 sig_type=std_logic lab=VSS}
+T {divider halves Q, MNC's current adds the step} 1240 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1220 100 0 0 {name=RA w=1u l=158u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 70 0 1 {name=l35 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1220 130 0 1 {name=l36 sig_type=std_logic lab=S}
+C {sg13g2_pr/rppd.sym} 1220 300 0 0 {name=RB w=1u l=158u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 270 0 1 {name=l37 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1220 330 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {p-pair replica, the p pair's density and length, well on its source} 1500 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=MP4B l=4u w=48u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -330 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 -300 0 0 {name=l40 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1520 -270 0 1 {name=l41 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1520 -300 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=MP5 l=1u w=300u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 70 0 1 {name=l43 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1480 100 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 130 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 100 0 1 {name=l46 sig_type=std_logic lab=Q}
+T {VCP, one n unit through 88 kohm, a PTAT drop that follows the top sources' saturation voltage} 1760 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=R3 w=1u l=340u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1820 -330 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -270 0 1 {name=l48 sig_type=std_logic lab=SP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -100 0 0 {name=MP6 l=1u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 1 {name=l49 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1780 -100 0 0 {name=l50 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1820 -70 0 1 {name=l51 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1820 -100 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {quarter of a p cascode} 1760 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MN4 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 1 {name=l53 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1780 100 0 0 {name=l54 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1820 130 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {start-up, released by a copy of the core current} 2060 -380 0 0 0.2 0.2 {}
+T {pull-up at a third of the smallest unit current, 60 um long} 2060 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=MPS l=60u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 -300 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -270 0 1 {name=l59 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 2120 -300 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {one n unit, pulls SU to a few mV once the core runs} 2060 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MNS l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l61 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 2080 0 0 0 {name=l62 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2120 30 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 0 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {injector, pulls VBP down while SU is high} 2360 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MNI l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l65 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2380 0 0 0 {name=l66 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 2420 30 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {estimated wire loads} 2700 -380 0 0 0.2 0.2 {}
+C {capa.sym} 2700 -300 0 0 {name=CW1 value=20f m=1}
+C {lab_pin.sym} 2700 -330 0 0 {name=l69 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2700 -270 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {capa.sym} 2800 -300 0 0 {name=CW2 value=20f m=1}
+C {lab_pin.sym} 2800 -330 0 0 {name=l71 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2800 -270 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {capa.sym} 2900 -300 0 0 {name=CW3 value=20f m=1}
+C {lab_pin.sym} 2900 -330 0 0 {name=l73 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 2900 -270 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {capa.sym} 3000 -300 0 0 {name=CW4 value=20f m=1}
+C {lab_pin.sym} 3000 -330 0 0 {name=l75 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 3000 -270 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {capa.sym} 2700 -100 0 0 {name=CW5 value=5f m=1}
+C {lab_pin.sym} 2700 -130 0 0 {name=l77 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2700 -70 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {capa.sym} 2800 -100 0 0 {name=CW6 value=5f m=1}
+C {lab_pin.sym} 2800 -130 0 0 {name=l79 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 2800 -70 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {capa.sym} 2900 -100 0 0 {name=CW7 value=5f m=1}
+C {lab_pin.sym} 2900 -130 0 0 {name=l81 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2900 -70 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {capa.sym} 3000 -100 0 0 {name=CW8 value=5f m=1}
+C {lab_pin.sym} 3000 -130 0 0 {name=l83 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 3000 -70 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {capa.sym} 3100 -100 0 0 {name=CW9 value=5f m=1}
+C {lab_pin.sym} 3100 -130 0 0 {name=l85 sig_type=std_logic lab=S}
+C {lab_pin.sym} 3100 -70 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {capa.sym} 3200 -100 0 0 {name=CW10 value=5f m=1}
+C {lab_pin.sym} 3200 -130 0 0 {name=l87 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3200 -70 0 0 {name=l88 sig_type=std_logic lab=VSS}

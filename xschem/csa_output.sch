@@ -28,11 +28,11 @@ C {lab_pin.sym} 300 30 0 0 {name=l10 sig_type=std_logic lab=CP}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CCN model=cap_cmim w=41.0e-6 l=41.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l11 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 500 30 0 0 {name=l12 sig_type=std_logic lab=CN}
-T {zero nulling, 4 kohm, above 1/gm of the output pair} 260 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RZP w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {zero nulling, 5.8 kohm, a left-half-plane zero for the phase of the n-pair loads} 260 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RZP w=1e-6 l=22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l13 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 300 230 0 0 {name=l14 sig_type=std_logic lab=GP}
-C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=RZN w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=RZN w=1e-6 l=22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=l15 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 500 230 0 0 {name=l16 sig_type=std_logic lab=GN}
 T {estimated wire loads} 760 -80 0 0 0.2 0.2 {}
