@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist test signoff typical gm-sweep clean
+.PHONY: all deps netlist layout test signoff typical gm-sweep clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
@@ -30,6 +30,17 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) --netlist_filename $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; cat $@.log; exit 1; }
+
+# drawn cells, one KLayout script each placing the kit's PCells
+DRAWN := csa_gm
+LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd output=$@ -r $<
 
 test: deps
 	$(PYTHON) -m pytest -q tests

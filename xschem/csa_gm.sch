@@ -61,31 +61,3 @@ C {lab_pin.sym} 20 870 0 1 {name=l29 sig_type=std_logic lab=TN}
 C {lab_pin.sym} -20 900 0 0 {name=l30 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 930 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 1200 -80 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l33 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1200 30 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {capa.sym} 1300 0 0 0 {name=CW2 value=5f m=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l35 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1300 30 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 0 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=l37 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1400 30 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {capa.sym} 1500 0 0 0 {name=CW4 value=20f m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l39 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1500 30 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 0 0 0 {name=CW5 value=20f m=1}
-C {lab_pin.sym} 1600 -30 0 0 {name=l41 sig_type=std_logic lab=INM}
-C {lab_pin.sym} 1600 30 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 200 0 0 {name=CW6 value=20f m=1}
-C {lab_pin.sym} 1200 170 0 0 {name=l43 sig_type=std_logic lab=NP}
-C {lab_pin.sym} 1200 230 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {capa.sym} 1300 200 0 0 {name=CW7 value=20f m=1}
-C {lab_pin.sym} 1300 170 0 0 {name=l45 sig_type=std_logic lab=NM}
-C {lab_pin.sym} 1300 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 200 0 0 {name=CW8 value=20f m=1}
-C {lab_pin.sym} 1400 170 0 0 {name=l47 sig_type=std_logic lab=PP}
-C {lab_pin.sym} 1400 230 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {capa.sym} 1500 200 0 0 {name=CW9 value=20f m=1}
-C {lab_pin.sym} 1500 170 0 0 {name=l49 sig_type=std_logic lab=PM}
-C {lab_pin.sym} 1500 230 0 0 {name=l50 sig_type=std_logic lab=VSS}
