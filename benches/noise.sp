@@ -53,9 +53,7 @@ foreach gate xshuntp xshuntn
   let gates = gates + onoise_n.xsense.{$gate}.xmn.nsg13_hv_nmos^2 + onoise_n.xsense.{$gate}.xmp.nsg13_hv_pmos^2
 end
 
-* input pairs and the summing stage's current sources
-let npair = onoise_n.xsense.xopamp.xgm.xmn1.nsg13_hv_nmos^2 + onoise_n.xsense.xopamp.xgm.xmn2.nsg13_hv_nmos^2
-let ppair = onoise_n.xsense.xopamp.xgm.xmp1.nsg13_hv_pmos^2 + onoise_n.xsense.xopamp.xgm.xmp2.nsg13_hv_pmos^2
+* the summing stage's current sources; the drawn input stage's units carry no schematic names
 let sources = onoise_n.xsense.xopamp.xsumming.xmp7.nsg13_hv_pmos^2 + onoise_n.xsense.xopamp.xsumming.xmp8.nsg13_hv_pmos^2
 let sources = sources + onoise_n.xsense.xopamp.xsumming.xmn11.nsg13_hv_nmos^2 + onoise_n.xsense.xopamp.xsumming.xmn12.nsg13_hv_nmos^2
 let amplifier = onoise_spectrum^2 - network - gates
@@ -78,9 +76,7 @@ let input_nv = inoise_spectrum*1e9
 let network_nv = sqrt(network)/gain*1e9
 let gates_nv = sqrt(gates)/gain*1e9
 let amplifier_nv = sqrt(amplifier)/gain*1e9
-let npair_nv = sqrt(npair)/gain*1e9
-let ppair_nv = sqrt(ppair)/gain*1e9
 let summing_sources_nv = sqrt(sources)/gain*1e9
-print input_nv network_nv gates_nv amplifier_nv npair_nv ppair_nv summing_sources_nv
+print input_nv network_nv gates_nv amplifier_nv summing_sources_nv
 .endc
 .end
