@@ -246,6 +246,35 @@ def test_gmsweep_bad_folder_or_file_fails(tmp_path):
     assert not table.exists()
 
 
+def planted_run_folder(tmp_path):
+    """A run folder with the planted curve as the nominal sweep and a tilted line as one variant."""
+    folder = copy_case("gmsweep", tmp_path)
+    os.rename(folder / "gm_planted.raw", folder / "gm_nominal.raw")
+    shutil.copy(folder / "gm_nominal.raw", folder / "gm_tail_wide.raw")
+    edit(folder / "gm_tail_wide.raw", "DC", gm=lambda plot: 100e-6 * (1 + 0.3 * plot.real_vector("vcm") / 2.6))
+    return folder
+
+
+def test_gmsweep_figures_of_a_run_folder(tmp_path):
+    folder = planted_run_folder(tmp_path)
+    result = run_post("gmsweep", folder=folder)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(printed) == ["gm_ratio", "gm_min_us", "gm_max_us", "vcm_gm_min", "gm_ratio_tail_wide"]
+    assert float(printed["gm_ratio"]) == pytest.approx(1.05 / ZENER_FLOOR, abs=1e-5)
+    assert float(printed["gm_min_us"]) == pytest.approx(ZENER_FLOOR * 120, abs=1e-3)
+    assert float(printed["gm_max_us"]) == pytest.approx(1.05 * 120, abs=1e-3)
+    assert float(printed["vcm_gm_min"]) == pytest.approx(0.6, abs=1e-9)
+    assert float(printed["gm_ratio_tail_wide"]) == pytest.approx(1.3 / (1 + 0.3 * 0.1 / 2.6), abs=1e-5)
+
+
+def test_gmsweep_figures_need_the_nominal_sweep(tmp_path):
+    folder = planted_run_folder(tmp_path)
+    os.remove(folder / "gm_nominal.raw")
+    fails(run_post("gmsweep", folder=folder), "holds no gm_nominal.raw")
+    fails(run_post("gmsweep", folder=tmp_path / "absent"), "does not exist")
+
+
 # report
 
 def test_run_folder_must_be_given_and_exist(tmp_path):

@@ -47,6 +47,17 @@ def gm_sweeps(folders):
     return sweeps
 
 
+def sweep_figures(folder):
+    """The nominal sweep's figures, and the gm ratio of each variant swept beside it."""
+    sweeps = {os.path.basename(sweep.path)[len("gm_"):-len(".raw")]: sweep for sweep in gm_sweeps([folder])}
+    nominal = sweeps.pop("nominal", None)
+    if nominal is None:
+        raise MeasurementError(f"{folder} holds no gm_nominal.raw")
+    figures = [("gm_ratio", nominal.ratio), ("gm_min_us", nominal.gm_min * 1e6), ("gm_max_us", nominal.gm_max * 1e6),
+               ("vcm_gm_min", nominal.vcm_min)]
+    return figures + [(f"gm_ratio_{name}", sweep.ratio) for name, sweep in sorted(sweeps.items())]
+
+
 def table(sweeps):
     width = max(len("raw file"), *(len(sweep.path) for sweep in sweeps))
     lines = [f"{'raw file':<{width}}  vdd_v  gm_max_us  gm_min_us  gm_ratio  vcm_min_v"]
@@ -59,7 +70,8 @@ def table(sweeps):
 def main(arguments):
     parser = argparse.ArgumentParser(
         prog="python3 -m csa.post.gmsweep",
-        description="gm ratio max/min over 0.1 V .. VDD - 0.1 V of each gm_*.raw DC sweep")
+        description="gm ratio max/min over 0.1 V .. VDD - 0.1 V of each gm_*.raw DC sweep in the folders; "
+                    "with no --table, the figures of one run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--table", required=True, help="text table to write")
     parser.add_argument("folders", nargs="+", metavar="FOLDER")
     options = parser.parse_args(arguments)
@@ -75,4 +87,6 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    if any(argument.startswith("--table") or argument in ("-h", "--help") for argument in sys.argv[1:]):
+        sys.exit(main(sys.argv[1:]))
+    report.run("gmsweep", sweep_figures)
