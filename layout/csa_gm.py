@@ -119,7 +119,7 @@ def substrate_tie(bottom):
     metal1_to_spine("VSS", tie("ptap1", 0, bottom, width), width - 0.5)
 
 
-# n pair, ABBA between dummies, gates below; its own substrate ties are the strips below and above
+# n pair, ABBA between dummies, gates below, a substrate tie strip on either side
 substrate_tie(0.0)
 n_pair = place_row("n_pair", 4.0)
 bottom, top = n_pair[0].activ.bottom, n_pair[0].activ.top
@@ -138,7 +138,7 @@ gates(zener_n, "top")
 strap(zener_n, [dummy("TN")] + [["TN", "Z", "TN"]] * ZENER + [dummy("TN")], {"TN": bottom + 5, "Z": bottom + 15})
 substrate_tie(top + 1.7)
 
-# n tail, above the Zener so that the n pair's ties serve the n pair alone
+# n tail above the Zener n half, beside its tie
 n_tail_row = place_row("n_tail", top + 3.7)
 bottom, top = n_tail_row[0].activ.bottom, n_tail_row[0].activ.top
 n_tail_gate = top + 1.2
