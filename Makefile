@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist layout test signoff typical gm-sweep clean
+.PHONY: all deps netlist layout layout-png test signoff typical gm-sweep clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
@@ -41,6 +41,12 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd output=$@ -r $<
+
+# datasheet figure of the drawn csa_gm, rendered from its GDS by layout/png.py
+layout-png: doc/layout_csa_gm.png
+
+doc/layout_%.png: build/gds/%.gds layout/png.py
+	$(KLAYOUT) -rd gds=$< -rd output=$@ -r layout/png.py
 
 test: deps
 	$(PYTHON) -m pytest -q tests
