@@ -170,25 +170,3 @@ C {lab_pin.sym} 1220 370 0 1 {name=l109 sig_type=std_logic lab=AF2}
 C {lab_pin.sym} 1180 400 0 0 {name=l110 sig_type=std_logic lab=AF2}
 C {lab_pin.sym} 1220 430 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 400 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {estimated wire loads, miller nodes 50 fF} 1800 -80 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=CW1 value=50f m=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l113 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1800 30 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {capa.sym} 1900 0 0 0 {name=CW2 value=50f m=1}
-C {lab_pin.sym} 1900 -30 0 0 {name=l115 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1900 30 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {capa.sym} 2000 0 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 2000 -30 0 0 {name=l117 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 2000 30 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 2100 0 0 0 {name=CW4 value=5f m=1}
-C {lab_pin.sym} 2100 -30 0 0 {name=l119 sig_type=std_logic lab=Y1}
-C {lab_pin.sym} 2100 30 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {capa.sym} 2200 0 0 0 {name=CW5 value=5f m=1}
-C {lab_pin.sym} 2200 -30 0 0 {name=l121 sig_type=std_logic lab=VABP}
-C {lab_pin.sym} 2200 30 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {capa.sym} 2300 0 0 0 {name=CW6 value=5f m=1}
-C {lab_pin.sym} 2300 -30 0 0 {name=l123 sig_type=std_logic lab=VABN}
-C {lab_pin.sym} 2300 30 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {capa.sym} 2400 0 0 0 {name=CW7 value=5f m=1}
-C {lab_pin.sym} 2400 -30 0 0 {name=l125 sig_type=std_logic lab=VAFN}
-C {lab_pin.sym} 2400 30 0 0 {name=l126 sig_type=std_logic lab=VSS}
