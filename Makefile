@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; cat $@.log; exit 1; }
 
 # drawn cells, one KLayout script each placing the kit's PCells
-DRAWN := csa_gm
+DRAWN := csa_gm csa_summing
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 

@@ -6,8 +6,10 @@ LAYERS = {
     "Cont": (6, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
+    "Metal3": (30, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
 }
@@ -92,6 +94,11 @@ class Canvas:
         self.square("Metal1", x, y, VIA_PAD)
         self.square("Via1", x, y, VIA)
         self.square("Metal2", x, y, VIA_PAD)
+
+    def via2(self, x, y):
+        self.square("Metal2", x, y, VIA_PAD)
+        self.square("Via2", x, y, VIA)
+        self.square("Metal3", x, y, VIA_PAD)
 
     def track(self, y, left, right, width):
         self.box("Metal2", left, y - width / 2, right, y + width / 2)

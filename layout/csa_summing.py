@@ -1,0 +1,251 @@
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import VIA_PAD, Canvas  # noqa: E402
+
+canvas = Canvas("csa_summing")
+
+GAP = 0.6
+TRACK = 0.6
+PITCH = 0.9
+TIE = 1.0
+TIE_GAP = 0.8
+SPINE = 0.4
+POWER_SPINE = 1.2
+
+# Metal3 spines in one channel on the left, nearest first, ports named as in the schematic
+CHANNEL = ["VSS", "VDD", "VBN", "VBP", "VCN", "VCP", "NP", "NM", "PP", "PM", "GP", "GN",
+           "VBS", "FM", "FP", "X1", "Y1", "SM1", "SM2", "VABP", "VABN", "VAFN", "AP2", "AN2", "AF2"]
+PORTS = ["NP", "NM", "PP", "PM", "VBP", "VBN", "VCP", "VCN", "GP", "GN", "VDD", "VSS"]
+spines = {}
+x = -2.0
+for net in CHANNEL:
+    width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
+    spines[net] = x - width / 2
+    x -= width + 0.5
+reached = {}
+
+
+class Unit:
+    """One PCell of a row: its strips' nets from the left, and its gate's net (None for a dummy)."""
+
+    def __init__(self, cell, strips, gate):
+        self.cell = cell
+        self.strips = strips
+        self.gate = gate
+
+
+def mos(kind, finger, length, fingers, drain, gate, source):
+    cell = canvas.variant(kind, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
+    return Unit(cell, [source if i % 2 == 0 else drain for i in range(fingers + 1)], gate)
+
+
+def dummy(kind, finger, length):
+    rail = "VDD" if kind == "pmosHV" else "VSS"
+    return Unit(canvas.variant(kind, w=f"{2 * finger:g}u", l=f"{length:g}u", ng=2), [rail] * 3, None)
+
+
+def to_spine(net, y, x):
+    """Metal2 from x to the net's spine at height y."""
+    spine = spines[net]
+    canvas.track(y, spine - VIA_PAD / 2, x + VIA_PAD / 2, TRACK)
+    canvas.via2(spine, y)
+    reached.setdefault(net, []).append(y)
+
+
+def strip_tracks(units):
+    nets = []
+    for unit in units:
+        nets += [net for net in unit.strips if net not in nets]
+    return nets
+
+
+def depth(units):
+    """Height a row needs below its Activ for strip tracks that do not fit over the shortest device."""
+    nets = strip_tracks(units)
+    height = min(unit.cell.dbbox_per_layer(canvas.layer("Activ")).height() for unit in units)
+    if len(nets) == 1 or (height - 0.6) / (len(nets) - 1) >= PITCH:
+        return 0.4
+    return 0.4 + len(nets) * PITCH
+
+
+def row(units, floor):
+    """Places units side by side above floor, straps their strips and gates to the spines;
+    returns the devices, the row's top edge and the heights of its strip tracks."""
+    bottom = floor + TIE_GAP + depth(units)
+    devices = canvas.row([unit.cell for unit in units], 0.0, bottom, GAP)
+    nets = strip_tracks(units)
+    height = min(device.activ.height() for device in devices)
+    if depth(units) > 0.4:
+        heights = {net: bottom - 0.7 - PITCH * index for index, net in enumerate(nets)}
+    elif len(nets) == 1:
+        heights = {nets[0]: bottom + height / 2}
+    else:
+        heights = {net: bottom + 0.3 + index * (height - 0.6) / (len(nets) - 1) for index, net in enumerate(nets)}
+    heights = {net: round(y, 2) for net, y in heights.items()}
+
+    # strips, run out below Activ where the tracks lie there
+    right = {}
+    for device, unit in zip(devices, units):
+        for x, net in zip(device.strips, unit.strips):
+            y = heights[net]
+            if y < bottom:
+                canvas.box("Metal1", x - 0.08, y - VIA_PAD / 2, x + 0.08, bottom)
+            canvas.via(x, y)
+            right[net] = max(right.get(net, x), x)
+    for net, x in right.items():
+        to_spine(net, heights[net], x)
+
+    # gates above the tallest device, dummies tied to their middle strip
+    top = max(device.activ.top for device in devices)
+    gates = [net for net in dict.fromkeys(unit.gate for unit in units) if net]
+    gate_heights = {net: top + 1.2 + PITCH * index for index, net in enumerate(gates)}
+    right = {}
+    for device, unit in zip(devices, units):
+        contact = canvas.gate_stub(device, "top")
+        if unit.gate is None:
+            canvas.gate_to_strip(device, contact)
+        else:
+            canvas.riser(*contact, gate_heights[unit.gate])
+            right[unit.gate] = max(right.get(unit.gate, contact[0]), contact[0])
+    for net, x in right.items():
+        to_spine(net, gate_heights[net], x)
+    return devices, max([top + 0.9] + [y + TRACK / 2 for y in gate_heights.values()]), heights
+
+
+def tie(kind, floor, right):
+    """A tie strip from the left edge to right, strapped to its rail's spine with a via every 5 um."""
+    net = "VDD" if kind == "ntap1" else "VSS"
+    bottom = floor + TIE_GAP
+    canvas.place(canvas.variant(kind, w=f"{right:.2f}u", l=f"{TIE:g}u"), 0.0, bottom)
+    y = bottom + TIE / 2
+    vias = [0.5 + 5.0 * index for index in range(int((right - 1.0) // 5.0) + 1)]
+    for x in vias:
+        canvas.via(x, y)
+    to_spine(net, y, vias[-1])
+    return bottom + TIE
+
+
+def width(units):
+    return canvas.row_width([unit.cell for unit in units], GAP)
+
+
+def pair_row(pattern, a, b, ends):
+    return [ends] + [a if unit == "A" else b for unit in pattern] + [ends]
+
+
+def block(kind, rows, floor):
+    """Rows each above a tie, with a last tie on top; returns the rows' devices and track heights,
+    the block's right edge and the last tie's top."""
+    right = max(width(units) for units in rows)
+    floor = tie(kind, floor, right)
+    placed = []
+    for units in rows:
+        devices, top, heights = row(units, floor)
+        placed.append((devices, heights))
+        if kind == "ntap1":
+            canvas.box("pSD", -0.18, devices[0].activ.bottom - 0.4, devices[-1].activ.right + 0.18, top)
+        floor = tie(kind, top, right)
+    return placed, right, floor
+
+
+# n bias stacks, their dummies the size of their neighbours
+n_bias = [dummy("nmosHV", 4, 4),
+          mos("nmosHV", 4, 4, 2, "VBS", "VBN", "VSS"),        # MNB
+          mos("nmosHV", 4, 4, 2, "VABP", "VBN", "VSS"),       # MBP1
+          mos("nmosHV", 2, 1, 2, "VABN", "VABN", "AN2"),      # MBN3
+          mos("nmosHV", 1.2, 0.5, 1, "AN2", "AN2", "VSS"),    # MBN2
+          mos("nmosHV", 2, 1, 2, "VAFN", "VAFN", "AF2"),      # MBF3
+          mos("nmosHV", 10, 5, 4, "AF2", "AF2", "VSS"),       # MBF2
+          dummy("nmosHV", 10, 5)]
+
+# mirror MN11 (A) and MN12 (B), twelve two-finger units each, common centroid over four rows
+mirror_a = mos("nmosHV", 10, 5, 2, "PM", "Y1", "SM1")
+mirror_b = mos("nmosHV", 10, 5, 2, "PP", "Y1", "SM2")
+mirror_dummy = dummy("nmosHV", 10, 5)
+mirror = [pair_row(pattern, mirror_a, mirror_b, mirror_dummy) for pattern in ("ABBAAB", "BAABBA") * 2]
+
+# n cascodes MN9 (A) and MN10 (B) interdigitated, then MNF beside MNA
+cascode_a = mos("nmosHV", 4, 1, 2, "Y1", "VCN", "PM")
+cascode_b = mos("nmosHV", 4, 1, 2, "GN", "VCN", "PP")
+n_cascode = (pair_row("ABBA" * 3, cascode_a, cascode_b, dummy("nmosHV", 4, 1))
+             + [dummy("nmosHV", 2, 1),
+                mos("nmosHV", 2, 1, 4, "X1", "VAFN", "Y1"),   # MNF
+                mos("nmosHV", 2, 1, 4, "GP", "VABN", "GN"),   # MNA
+                dummy("nmosHV", 2, 1)])
+
+n_rows, n_right, n_top = block("ptap1", [n_bias] + mirror + [n_cascode], 0.0)
+
+# degeneration RS1 and RS2 side by side right of the mirror; their feet sit on the first mirror row's
+# VSS track and their heads rise to the second row's source tracks
+resistor = canvas.variant("rppd", w="2u", l="15u", b=0)
+(first, first_heights), (second, second_heights) = n_rows[1], n_rows[2]
+resistor_left = n_right + 4.0
+foot = first_heights["VSS"]
+for index, net in enumerate(("SM1", "SM2")):
+    left = resistor_left + 4.0 * index
+    bottom = foot + 0.28
+    canvas.top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(left, bottom)))
+    x = left + 1.0
+    canvas.via(x, foot)
+    head = bottom + 15.28
+    canvas.box("Metal1", x - VIA_PAD / 2, head, x + VIA_PAD / 2, second_heights[net])
+    canvas.via(x, second_heights[net])
+    canvas.track(second_heights[net], 0.0, x + VIA_PAD / 2, TRACK)
+canvas.track(foot, 0.0, resistor_left + 5.0 + VIA_PAD / 2, TRACK)
+
+# p cascodes MP9 (A) and MP10 (B) interdigitated, then MPF beside MPA
+cascode_a = mos("pmosHV", 4, 1, 2, "X1", "VCP", "FM")
+cascode_b = mos("pmosHV", 4, 1, 2, "GP", "VCP", "FP")
+p_cascode = (pair_row("ABBA" * 6, cascode_a, cascode_b, dummy("pmosHV", 4, 1))
+             + [mos("pmosHV", 4, 1, 4, "Y1", "VABP", "X1"),   # MPF
+                mos("pmosHV", 4, 1, 4, "GN", "VABP", "GP"),   # MPA
+                dummy("pmosHV", 4, 1)])
+
+# top sources MP7 (A) and MP8 (B), 24 two-finger units each, common centroid over six rows
+# around MPB (C), which takes one unit a row
+source_a = mos("pmosHV", 4, 4, 2, "FM", "VBS", "VDD")
+source_b = mos("pmosHV", 4, 4, 2, "FP", "VBS", "VDD")
+source_c = mos("pmosHV", 4, 4, 2, "VBS", "VBS", "VDD")
+source_dummy = dummy("pmosHV", 4, 4)
+sources = [[source_dummy] + [{"A": source_a, "B": source_b, "C": source_c}[unit] for unit in pattern]
+           + [source_dummy] for pattern in ("ABBACABBA", "BAABCBAAB") * 3]
+
+# n-pair loads, MD1 (A) with MD2 (B) and MD3 (C) with MD4 (D), mirrored about the row's centre
+load_a = mos("pmosHV", 10, 2, 2, "NP", "NP", "VDD")
+load_b = mos("pmosHV", 10.25, 2, 2, "PM", "NP", "VDD")
+load_c = mos("pmosHV", 10, 2, 2, "NM", "NM", "VDD")
+load_d = mos("pmosHV", 10.25, 2, 2, "PP", "NM", "VDD")
+load_dummy = dummy("pmosHV", 10, 2)
+loads = [load_dummy, load_a, load_b, load_b, load_a, load_c, load_d, load_d, load_c, load_dummy]
+
+# p bias stacks
+p_bias = [dummy("pmosHV", 3.6, 0.5),
+          mos("pmosHV", 3.6, 0.5, 1, "AP2", "AP2", "VDD"),    # MBP2
+          mos("pmosHV", 4, 1, 2, "VABP", "VABP", "AP2"),      # MBP3
+          mos("pmosHV", 4, 4, 4, "VABN", "VBP", "VDD"),       # MBN1
+          mos("pmosHV", 4, 4, 4, "VAFN", "VBP", "VDD"),       # MBF1
+          dummy("pmosHV", 4, 4)]
+
+# one VDD well over every p row and its ties, 3 um above the last substrate tie
+well_bottom = n_top + 3.0
+p_rows, p_right, p_top = block("ntap1", [p_cascode] + sources + [loads, p_bias], well_bottom + 1.0 - TIE_GAP)
+canvas.box("NWell", -1.0, well_bottom, p_right + 1.0, p_top + 1.0)
+
+# thick oxide over each block, none over the resistors
+canvas.box("ThickGateOx", -1.0, -1.0, n_right + 1.0, well_bottom - 1.0)
+canvas.box("ThickGateOx", -2.0, well_bottom - 1.0, p_right + 2.0, p_top + 2.0)
+
+# spines and ports
+for net, heights in reached.items():
+    width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
+    # at least 0.4 um long, for the area rule where a net meets its spine once
+    canvas.box("Metal3", spines[net] - width / 2, min(heights) - 0.2,
+               spines[net] + width / 2, max(heights) + 0.2)
+for net in PORTS:
+    canvas.label("Metal2", net, spines[net], reached[net][0])
+
+canvas.write(output)
