@@ -42,8 +42,8 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd output=$@ -r $<
 
-# datasheet figure of the drawn csa_gm, rendered from its GDS by layout/png.py
-layout-png: doc/layout_csa_gm.png
+# datasheet figures of the drawn cells, rendered from their GDS by layout/png.py
+layout-png: $(patsubst %,doc/layout_%.png,$(DRAWN))
 
 doc/layout_%.png: build/gds/%.gds layout/png.py
 	$(KLAYOUT) -rd gds=$< -rd output=$@ -r layout/png.py
