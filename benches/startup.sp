@@ -15,15 +15,22 @@ vcm cm_src 0 pwl(0 0 1u {vdd/2})
 rwire cm_src inn 10m
 rshunt inp inn 0.1
 
-.save v(vdd) v(out) v(xdut.xbias.rs) @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids]
-+ @n.xdut.xbias.xmni.nsg13_hv_nmos[ids]
+.save v(vdd) v(xdut.xbias.rs) v(xdut.vbp) v(xdut.vbn) v(xdut.vcp) v(xdut.vcn)
++ @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmni.nsg13_hv_nmos[ids]
++ @n.xdut.xopamp.xoutput.xmno.nsg13_hv_nmos[ids]
 .control
 tran 5n 24u 0 5n
 
-* core current seen as the drop across the core resistor
+* core current seen as the drop across the core resistor; the p lines as drives from VDD
 let core = v(xdut.xbias.rs)
+let vbp = v(vdd) - v(xdut.vbp)
+let vbn = v(xdut.vbn)
+let vcp = v(vdd) - v(xdut.vcp)
+let vcn = v(xdut.vcn)
+let output = @n.xdut.xopamp.xoutput.xmno.nsg13_hv_nmos[ids]
 let injector = @n.xdut.xbias.xmni.nsg13_hv_nmos[ids]
 let branch = @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids]
-write startup.raw v(vdd) core injector branch
+settype current output injector branch
+write startup.raw v(vdd) core vbp vbn vcp vcn output injector branch
 .endc
 .end

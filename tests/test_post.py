@@ -261,7 +261,8 @@ def test_figures_print_with_eight_digits():
 
 # startup: *.raw written by ngspice from cases/startup/settle.cir
 
-SETTLE_US = 1 + 0.2 * np.log(100) - 2.7 / 3.3
+SETTLE_US = 1 + 0.3 * np.log(100) - 2.7 / 3.3
+FAST_US = 1 + 0.1 * np.log(100) - 2.7 / 3.3
 
 
 def startup_case(name, tmp_path):
@@ -271,15 +272,18 @@ def startup_case(name, tmp_path):
     return folder
 
 
-@pytest.mark.parametrize("name", ["startup", "above"])
-def test_startup_settles_from_either_side(name, tmp_path):
+@pytest.mark.parametrize("name, slowest", [("startup", "vcn"), ("core", "core"), ("output", "output"), ("above", "vbn")])
+def test_startup_reads_the_slowest_line(name, slowest, tmp_path):
     values = figures("startup", startup.startup, startup_case(name, tmp_path))
     assert values["settle_us"] == pytest.approx(SETTLE_US, rel=1e-3)
+    assert values[f"settle_{slowest}_us"] == pytest.approx(SETTLE_US, rel=1e-3)
+    others = [values[f"settle_{line}_us"] for line in startup.SIGNALS if line != slowest]
+    assert others == pytest.approx([FAST_US] * len(others), rel=1e-3)
     assert values["leak_pct"] == pytest.approx(1e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["dead", "drift"])
-def test_startup_core_that_never_settles_reads_the_whole_run(name, tmp_path):
+def test_startup_line_that_never_settles_reads_the_whole_run(name, tmp_path):
     values = figures("startup", startup.startup, startup_case(name, tmp_path))
     assert values["settle_us"] == pytest.approx(24 - 2.7 / 3.3 * 1, rel=1e-4)
 

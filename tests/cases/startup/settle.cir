@@ -1,9 +1,10 @@
 bias start-up of known settling time
-* VDD reaches 2.7 V at 0.8182 us; the core starts at 1 us with tau = 0.2 us,
-* so it enters its 1 % band at 1 + 0.2 ln(100) = 1.9210 us, 1.1029 us after the ramp
+* VDD reaches 2.7 V at 0.8182 us; the lines start at 1 us, the slowest with tau = 0.3 us,
+* so it enters its 1 % band at 1 + 0.3 ln(100) = 2.3816 us, 1.5634 us after the ramp
 vramp vdd 0 pwl(0 0 1u 3.3)
-bcore core 0 v = time > 1u ? 0.042*(1 - exp(-(time - 1u)/0.2u)) : 0
-babove above 0 v = time > 1u ? 0.042*(1 + exp(-(time - 1u)/0.2u)) : 0
+bfast fast 0 v = time > 1u ? 0.042*(1 - exp(-(time - 1u)/0.1u)) : 0
+bslow slow 0 v = time > 1u ? 0.042*(1 - exp(-(time - 1u)/0.3u)) : 0
+babove above 0 v = time > 1u ? 0.042*(1 + exp(-(time - 1u)/0.3u)) : 0
 bdrift drift 0 v = time > 1u ? 0.042*(1 - exp(-(time - 1u)/0.2u)) + 1e-4*time/1u : 0
 rinjector injector 0 1
 rbranch branch 0 1
@@ -13,16 +14,35 @@ bbranchsource 0 branch i = 3e-6
 .control
 set num_threads=1
 tran 5n 24u 0 5n
-let core = v(core)
+let fast = v(fast)
+let vbp = 20*v(fast)
+let vbn = 15*v(fast)
+let vcp = 25*v(fast)
+let output = 2e-3*v(fast)
 let injector = v(injector)
 let branch = v(branch)
-settype current injector branch
-write startup.raw v(vdd) core injector branch
-let core = v(above)
-write above.raw v(vdd) core injector branch
-let core = 0*v(core)
-write dead.raw v(vdd) core injector branch
-let core = v(drift)
-write drift.raw v(vdd) core injector branch
+settype current output injector branch
+
+* the slowest line is VCN, then the core, then the output current
+let core = v(fast)
+let vcn = 25*v(slow)
+write startup.raw v(vdd) core vbp vbn vcp vcn output injector branch
+let vcn = 25*v(fast)
+let core = v(slow)
+write core.raw v(vdd) core vbp vbn vcp vcn output injector branch
+let core = v(fast)
+let output = 2e-3*v(slow)
+write output.raw v(vdd) core vbp vbn vcp vcn output injector branch
+
+* a line that settles from above, one that never starts and one that still drifts
+let output = 2e-3*v(fast)
+let vbn = 15*v(above)
+write above.raw v(vdd) core vbp vbn vcp vcn output injector branch
+let vbn = 15*v(fast)
+let vbp = 0*v(fast)
+write dead.raw v(vdd) core vbp vbn vcp vcn output injector branch
+let vbp = 20*v(fast)
+let vcp = 25*v(drift)
+write drift.raw v(vdd) core vbp vbn vcp vcn output injector branch
 .endc
 .end
