@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second review added two cases on the test mode. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures are from the schematic, made by ``signoff run signoff/senseamp.toml``, and each names its bench.
+The plan was reviewed before design work began, a second review added two cases on the test mode, and a third review read the schematic after it ran at four corners. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures are from the schematic, made by ``signoff run signoff/senseamp.toml``, and each names its bench.
 
 First review
 ------------
@@ -98,3 +98,43 @@ Second review
      - serious
      - The shifter's clear is a long PMOS pair from VDD, gated by VDDD, that pulls the node which IN discharges back high when VDDD is absent, and an NMOS driven by that node which pulls the output side low. It overrides the latch and needs no control line to be low first.
      - Fixed, and run. failsafe selects tap 4 with every line at 1.08 V and then removes VDDD with the lines still high. No line is left in test state at any corner, and the gain error afterwards is at most 0.037 %. A planted fault with the clear gated from VDD leaves four lines in test state.
+
+Third review
+------------
+
+The schematic was read after its first runs at four corners, with operating points of the open-loop circuit at both common-mode ends. The figures below are from the repaired schematic, made by ``signoff sim signoff/senseamp.toml`` on the bench named, at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ff_hot with the amplifier inputs at 0.1 V: the p pair has 0.151 V of VDS against a saturation voltage of 0.139 V, the top sources 0.266 V against 0.257 V and the mirror 0.343 V against 0.307 V. The fold nodes rise when hot while the p pair's VSG falls, and the top sources run at about 0.27 V of overdrive into a fixed 0.25 V.
+     - serious
+     - The top sources run at a third of the unit density from their own diode, the mirror at W/L = 48, the p cascodes at half density. VCN is an MN10 replica standing on half of a p-pair replica plus a PTAT step, so the fold nodes sit midway between the mirror's and the p pair's saturation at every corner (0.29 V at ff_hot, 0.34 V at tt, 0.36 V at ss_cold). VCP is one n unit through 88 kohm, a PTAT drop that follows the top sources' saturation voltage.
+     - Run. headroom bench (row headroom, at least 50 mV, from sense copies of the devices, so it runs on the extracted core): smallest margin 128 mV at tt, 96 mV at ss_cold (top sources), 103 mV at ss_hot and 60 mV at ff_hot (mirror, with the p pair at 66 mV). The 100 mV aim is not met at ff_hot and ss_cold (see the failure notes).
+   * - 2
+     - The class-AB quiescent current moves fourfold, from 39 uA at ss_cold with the inputs at 0.1 V to 161 uA at ff_hot. The floating control carries the right branch's current, which the n pair pulls down with common mode, and the replica floating source carries 0.27 uA against 12.27 uA.
+     - moderate
+     - The n pair drives PMOS loads mirrored crosswise into the bottom fold, so both summing branches carry the top sources' 12 uA at any common mode. The floating source's NMOS gets its own gate line from a replica of the mirror, so it splits the branch current as the control does (within 15 % at every corner).
+     - Run. headroom bench, rows output_iq_low (at least 40 uA) and output_iq_high (at most 200 uA): 55 to 69 uA at ss_cold, 91 to 111 uA at tt, 106 to 119 uA at ss_hot and 142 to 167 uA at ff_hot. The spread between corners is the PTAT bias current, 0.69 to 1.45 times its tt value.
+   * - 3
+     - The startup bench judges only the drop across the core resistor, the fastest node, so a slow VCN, VCP or output bias cannot fail the row.
+     - moderate
+     - settle_us is the slowest of the core current, VBP and VCP (as drives from VDD), VBN, VCN and the output stage's quiescent current, each within 1 % of its final value.
+     - Run. startup: 2.08 us at ss_cold, where the output current is the slowest line, and 1.0 us or less for every bias line at every corner.
+   * - 4
+     - The supply bench runs at one common mode, while the quiescent current moved by 36 % with it at ss_cold.
+     - minor
+     - idd_ua is the largest of three plateaus with the shunt at 0 V, VDD/2 and VDD.
+     - Run. supply: 180 uA at tt. At ss_cold the three plateaus are 117, 117 and 113 uA.
+   * - 5
+     - The start-up pull-up is in strong inversion, so its current grows with supply, and the release margin is 1.38 at ff, −40 °C, 3.6 V with wcs resistors. The Zener carries 7 % of the p tail at 0.1 V at ff_hot.
+     - minor
+     - The pull-up is 60 um long, a third of the smallest unit current. The Zener is left as it is: its diode is in weak inversion and keeps conducting a small share near either rail when hot, which the GBW ratio includes.
+     - Run. A bias-only run at ff, −40 °C, 3.6 V, wcs resistors: the release device can sink 2.8 times the pull-up's current, and SU sits at 26 mV. The Zener's share is measured by the operating point at ff_hot (1.2 uA of 17.4 uA).

@@ -49,7 +49,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l24 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 30 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {VCN, a replica of MN10 on half the p-pair replica plus a PTAT step} 1160 -380 0 0 0.2 0.2 {}
-T {fold nodes 0.27 V at ff_hot to 0.34 V at ss_cold, midway between the mirror and the p pair} 1160 -360 0 0 0.2 0.2 {}
+T {fold nodes 0.29 V at ff_hot to 0.36 V at ss_cold, midway between the mirror and the p pair} 1160 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MP4 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l28 sig_type=std_logic lab=VBP}
