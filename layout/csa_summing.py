@@ -25,7 +25,7 @@ x = -2.0
 for net in CHANNEL:
     width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
     spines[net] = x - width / 2
-    x -= width + 0.5
+    x -= width + 0.3
 reached = {}
 
 
@@ -57,10 +57,7 @@ def to_spine(net, y, x):
 
 
 def strip_tracks(units):
-    nets = []
-    for unit in units:
-        nets += [net for net in unit.strips if net not in nets]
-    return nets
+    return list(dict.fromkeys(net for unit in units for net in unit.strips))
 
 
 def depth(units):
