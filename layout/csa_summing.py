@@ -23,9 +23,9 @@ PORTS = ["NP", "NM", "PP", "PM", "VBP", "VBN", "VCP", "VCN", "GP", "GN", "VDD", 
 spines = {}
 x = -2.0
 for net in CHANNEL:
-    width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
-    spines[net] = x - width / 2
-    x -= width + 0.3
+    spine_width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
+    spines[net] = x - spine_width / 2
+    x -= spine_width + 0.3
 reached = {}
 
 
@@ -126,7 +126,7 @@ def tie(kind, floor, right):
     return bottom + TIE
 
 
-def width(units):
+def span(units):
     return canvas.row_width([unit.cell for unit in units], GAP)
 
 
@@ -137,7 +137,7 @@ def pair_row(pattern, a, b, ends):
 def block(kind, rows, floor):
     """Rows each above a tie, with a last tie on top; returns the rows' devices and track heights,
     the block's right edge and the last tie's top."""
-    right = max(width(units) for units in rows)
+    right = max(span(units) for units in rows)
     floor = tie(kind, floor, right)
     placed = []
     for units in rows:
@@ -179,9 +179,10 @@ n_rows, n_right, n_top = block("ptap1", [n_bias] + mirror + [n_cascode], 0.0)
 # degeneration RS1 and RS2 side by side right of the mirror; their feet sit on the first mirror row's
 # VSS track and their heads rise to the second row's source tracks
 resistor = canvas.variant("rppd", w="2u", l="15u", b=0)
-(first, first_heights), (second, second_heights) = n_rows[1], n_rows[2]
+first_heights, second_heights = n_rows[1][1], n_rows[2][1]
 resistor_left = n_right + 4.0
 foot = first_heights["VSS"]
+# the PCell's contact heads lie 0.28 um beyond either end of its 15 um body
 for index, net in enumerate(("SM1", "SM2")):
     left = resistor_left + 4.0 * index
     bottom = foot + 0.28
@@ -229,7 +230,7 @@ p_bias = [dummy("pmosHV", 3.6, 0.5),
 
 # one VDD well over every p row and its ties, 3 um above the last substrate tie
 well_bottom = n_top + 3.0
-p_rows, p_right, p_top = block("ntap1", [p_cascode] + sources + [loads, p_bias], well_bottom + 1.0 - TIE_GAP)
+_, p_right, p_top = block("ntap1", [p_cascode] + sources + [loads, p_bias], well_bottom + 1.0 - TIE_GAP)
 canvas.box("NWell", -1.0, well_bottom, p_right + 1.0, p_top + 1.0)
 
 # thick oxide over each block, none over the resistors
@@ -238,10 +239,10 @@ canvas.box("ThickGateOx", -2.0, well_bottom - 1.0, p_right + 2.0, p_top + 2.0)
 
 # spines and ports
 for net, heights in reached.items():
-    width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
+    spine_width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
     # at least 0.4 um long, for the area rule where a net meets its spine once
-    canvas.box("Metal3", spines[net] - width / 2, min(heights) - 0.2,
-               spines[net] + width / 2, max(heights) + 0.2)
+    canvas.box("Metal3", spines[net] - spine_width / 2, min(heights) - 0.2,
+               spines[net] + spine_width / 2, max(heights) + 0.2)
 for net in PORTS:
     canvas.label("Metal2", net, spines[net], reached[net][0])
 
