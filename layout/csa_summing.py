@@ -176,24 +176,27 @@ n_cascode = (pair_row("ABBA" * 3, cascode_a, cascode_b, dummy("nmosHV", 4, 1))
 
 n_rows, n_right, n_top = block("ptap1", [n_bias] + mirror + [n_cascode], 0.0)
 
-# degeneration RS1 and RS2 side by side right of the mirror; their feet sit on the first mirror row's
-# VSS track and their heads rise to the second row's source tracks
+# degeneration RS1 and RS2 side by side right of the mirror, between dummies shorted to VSS; their feet
+# sit on the first mirror row's VSS track and their heads rise to the second row's source tracks
 resistor = canvas.variant("rppd", w="2u", l="15u", b=0)
 first_heights, second_heights = n_rows[1][1], n_rows[2][1]
-resistor_left = n_right + 4.0
 foot = first_heights["VSS"]
 # the PCell's contact heads lie 0.28 um beyond either end of its 15 um body
-for index, net in enumerate(("SM1", "SM2")):
-    left = resistor_left + 4.0 * index
-    bottom = foot + 0.28
+bottom = foot + 0.28
+head = bottom + 15.28
+for index, net in enumerate(("VSS", "SM1", "SM2", "VSS")):
+    left = n_right + 4.0 + 3.0 * index
     canvas.top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(left, bottom)))
     x = left + 1.0
     canvas.via(x, foot)
-    head = bottom + 15.28
-    canvas.box("Metal1", x - VIA_PAD / 2, head, x + VIA_PAD / 2, second_heights[net])
-    canvas.via(x, second_heights[net])
-    canvas.track(second_heights[net], 0.0, x + VIA_PAD / 2, TRACK)
-canvas.track(foot, 0.0, resistor_left + 5.0 + VIA_PAD / 2, TRACK)
+    if net == "VSS":
+        canvas.box("Metal2", x - VIA_PAD / 2, foot, x + VIA_PAD / 2, head)
+        canvas.via(x, head)
+    else:
+        canvas.box("Metal1", x - VIA_PAD / 2, head, x + VIA_PAD / 2, second_heights[net])
+        canvas.via(x, second_heights[net])
+        canvas.track(second_heights[net], 0.0, x + VIA_PAD / 2, TRACK)
+canvas.track(foot, 0.0, x + VIA_PAD / 2, TRACK)
 
 # p cascodes MP9 (A) and MP10 (B) interdigitated, then MPF beside MPA
 cascode_a = mos("pmosHV", 4, 1, 2, "X1", "VCP", "FM")
