@@ -1,14 +1,17 @@
 import os
 import sys
 
+# klayout -r runs the script without its folder on the path, and sets output from -rd output=PATH
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import VIA_PAD, Canvas  # noqa: E402
 
 canvas = Canvas("csa_gm")
 
-# units, all pair and Zener fingers 20 um wide
+# pair and Zener units, two 20 um fingers each, so the Zener tracks the pairs
 p_unit = canvas.variant("pmosHV", w="40u", l="1u", ng=2)
 n_unit = canvas.variant("nmosHV", w="40u", l="2u", ng=2)
+
+# p tail as four bias units, n tail as one device of 3.15 units
 p_tail_unit = canvas.variant("pmosHV", w="16u", l="4u", ng=4)
 p_tail_dummy = canvas.variant("pmosHV", w="8u", l="4u", ng=2)
 n_tail = canvas.variant("nmosHV", w="25.2u", l="4u", ng=6)
@@ -91,9 +94,10 @@ def metal1_to_spine(net, y, x):
     reach(net, y)
 
 
-def to_edge(net, y, x, edge, layer="Metal2"):
+def to_edge(net, y, x, edge):
+    """A port's Metal2 from x out to the cell's edge, labelled there."""
     canvas.track(y, min(x, edge), max(x, edge), GATE_TRACK)
-    canvas.label(layer, net, edge, y)
+    canvas.label("Metal2", net, edge, y)
 
 
 def strap(devices, nets, tracks, ports=()):
