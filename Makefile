@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist test signoff typical gm-sweep clean
+.PHONY: all deps netlist test signoff typical gm-sweep kit-rules clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
@@ -46,6 +46,11 @@ benches/function.sp: benches/function_deck.py
 
 clean:
 	rm -rf build
+
+# the project's own measurement of LU.b and the wide-metal spacing rules on every drawn cell
+kit-rules: deps
+	@test -n "$(wildcard build/gds/*.gds)" || { echo "kit-rules: build/gds holds no GDS" >&2; exit 1; }
+	$(PYTHON) layout/kit_rules.py build/gds/*.gds
 
 # input-stage gm sweeps, outside CI
 GM_CORNERS := tt ss_cold ss_hot ff_hot
