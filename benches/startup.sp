@@ -1,8 +1,10 @@
-startup: whole amplifier, VDD ramps from 0 V to the corner supply in 1 us
+startup: whole amplifier, VDD ramps from 0 V to the corner supply
 .include $ROOT/spice/csa_opamp.spice
 .include $ROOT/spice/csa_top.spice
 
-vdd vdd 0 pwl(0 0 1u {vdd})
+* ramp time 1 us unless a crossing run sets ramp
+.param ramp=1u
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 {vddd}
 xdut vdd 0 vddd inp inn ref out ladder_en shunt_off tie_en tap0 tap1 tap2 tap3 csa_top
 cload out 0 10p
@@ -11,14 +13,16 @@ cload out 0 10p
 .include $ROOT/benches/reference.inc
 
 * shunt at mid-supply, its common mode rising with VDD
-vcm cm_src 0 pwl(0 0 1u {vdd/2})
+vcm cm_src 0 pwl(0 0 {ramp} {vdd/2})
 rwire cm_src inn 10m
 rshunt inp inn 0.1
 
 .save v(vdd) v(out) v(xdut.xbias.rs) @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids]
 + @n.xdut.xbias.xmni.nsg13_hv_nmos[ids]
+.csparam ramp={ramp}
 .control
-tran 5n 24u 0 5n
+let stop = ramp + 23u
+tran 5n $&stop 0 5n
 
 * core current seen as the drop across the core resistor
 let core = v(xdut.xbias.rs)
