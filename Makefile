@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist test signoff typical gm-sweep kit-rules crossings clean
+.PHONY: all deps netlist test signoff typical gm-sweep kit-rules crossings mismatch clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
@@ -73,3 +73,19 @@ crossings: deps netlist
 	@mkdir -p doc
 	$(PYTHON) -m csa.post.crossings --config benches/crossings.toml --command "make crossings" \
 	  $(CROSSINGS_FOLDER) doc/crossings.txt
+
+# mismatch at tt, outside CI; a sample that fails is listed in the table, so signoff sim may exit non-zero
+OFFSET_SAMPLES ?= 200
+OPENLOOP_SAMPLES ?= 20
+MISMATCH_FOLDER := build/mismatch
+MISMATCH_TABLE ?= doc/mismatch.txt
+
+mismatch: deps netlist
+	@mkdir -p $(MISMATCH_FOLDER) $(dir $(MISMATCH_TABLE))
+	-signoff sim $(CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES) -j $(JOBS) \
+	  --out $(MISMATCH_FOLDER)/offset > $(MISMATCH_FOLDER)/offset.log 2>&1
+	-signoff sim $(CONFIG) openloop --corner tt --samples $(OPENLOOP_SAMPLES) -j $(JOBS) \
+	  --out $(MISMATCH_FOLDER)/openloop > $(MISMATCH_FOLDER)/openloop.log 2>&1
+	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch" \
+	  --offset $(MISMATCH_FOLDER)/offset $(OFFSET_SAMPLES) \
+	  --openloop $(MISMATCH_FOLDER)/openloop $(OPENLOOP_SAMPLES) $(MISMATCH_TABLE)
