@@ -92,10 +92,9 @@ def covered(targets, sources, radius):
 def farthest_distance(targets, sources, resolution):
     """Largest distance from a point of targets to the nearest point of sources, in database units,
     found by bisection to within resolution, and never below the true distance."""
-    if covered(targets, sources, 0):
-        return 0
     span = targets.bbox() + sources.bbox()
-    low, high = 0, math.ceil(math.hypot(span.width(), span.height())) + 1
+    low = 0
+    high = math.ceil(math.hypot(span.width(), span.height()) / math.cos(math.pi / DISK_POINTS)) + 1
     while high - low > resolution:
         middle = (low + high) // 2
         if covered(targets, sources, middle):
