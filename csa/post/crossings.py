@@ -48,7 +48,7 @@ def read_log(path, bench):
     if not summaries:
         last = [line for line in text.splitlines() if line.strip()]
         return Outcome(None, "printed no figures" + (f" ({last[-1].strip()})" if last else ", empty log"))
-    summary = summaries[0]
+    summary = summaries[0].replace(os.getcwd() + os.sep, "")
     if not re.match(r"\w+=", summary):
         return Outcome(None, summary)
 
