@@ -113,7 +113,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 11 s |
 | stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V | pm_low_deg, pm_mid_deg, pm_high_deg | 2 s |
 | offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 12 s a sample |
-| startup | csa_top, VDD from 0 V to the corner's supply in 1 µs | settle_us, leak_pct | 13 s |
+| startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`) | settle_us, leak_pct | 13 s |
 | supply | csa_top in normal mode | idd_ua, ladder_ua | 7 s |
 | noise | csa_top, .noise at 10 kHz referred to the shunt, with each group's share | input_nv | 5 s |
 | function | csa_top, eight shunt common modes from 0 V to VDD, two sense voltages each | gain_error_pct | 6 s |
@@ -122,6 +122,12 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together | overlap_ns, gap_ns | 18 s |
 
 `make gm-sweep` runs a DC gm(Vcm) sweep of csa_gm into the summing stage at the four corners with the Zener width ±10 % and the n tail ratio ±5 %. Its result is in `doc/gmsweep.txt`, written by that target.
+
+`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp (parameter `ramp`) at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such.
+
+`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. It has not been run with the full counts yet, so `doc/mismatch.txt` does not exist yet.
+
+`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. CI runs it after the layout is built.
 
 ## Documents
 
