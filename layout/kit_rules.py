@@ -27,6 +27,7 @@ LATCHUP_RESOLUTION = 0.005
 DISK_POINTS = 256
 
 
+# a line wider than width beside a neighbour over a run longer than run needs at least space, all in um
 class SpacingRule(NamedTuple):
     name: str
     layer: str
