@@ -28,7 +28,8 @@ HOLD_LIMIT = 1e-3
 DECK = """\
 gm of csa_gm into csa_summing, {variant} at {corner}
 .include {header}
-.option reltol=1e-7 abstol=1e-15 vntol=1e-9
+* the operating point at 0.1 V needs a 1 Tohm shunt on every node to converge at ss_cold
+.option reltol=1e-7 abstol=1e-15 vntol=1e-9 rshunt=1e12
 {includes}
 
 * the servo holds OUT at mid-supply by feeding GN, so it takes the stage's output current

@@ -156,13 +156,13 @@ n_bias = [dummy("nmosHV", 4, 4),
           mos("nmosHV", 2, 1, 2, "VABN", "VABN", "AN2"),      # MBN3
           mos("nmosHV", 1.2, 0.5, 1, "AN2", "AN2", "VSS"),    # MBN2
           mos("nmosHV", 2, 1, 2, "VAFN", "VAFN", "AF2"),      # MBF3
-          mos("nmosHV", 10, 5, 4, "AF2", "AF2", "VSS"),       # MBF2
-          dummy("nmosHV", 10, 5)]
+          mos("nmosHV", 8, 4, 4, "AF2", "AF2", "VSS"),        # MBF2
+          dummy("nmosHV", 8, 4)]
 
 # mirror MN11 (A) and MN12 (B), twelve two-finger units each, common centroid over four rows
-mirror_a = mos("nmosHV", 10, 5, 2, "PM", "Y1", "SM1")
-mirror_b = mos("nmosHV", 10, 5, 2, "PP", "Y1", "SM2")
-mirror_dummy = dummy("nmosHV", 10, 5)
+mirror_a = mos("nmosHV", 8, 4, 2, "PM", "Y1", "SM1")
+mirror_b = mos("nmosHV", 8, 4, 2, "PP", "Y1", "SM2")
+mirror_dummy = dummy("nmosHV", 8, 4)
 mirror = [pair_row(pattern, mirror_a, mirror_b, mirror_dummy) for pattern in ("ABBAAB", "BAABBA") * 2]
 
 # n cascodes MN9 (A) and MN10 (B) interdigitated, then MNF beside MNA
@@ -190,8 +190,7 @@ for index, net in enumerate(("VSS", "SM1", "SM2", "VSS")):
     x = left + 1.0
     canvas.via(x, foot)
     if net == "VSS":
-        canvas.box("Metal2", x - VIA_PAD / 2, foot, x + VIA_PAD / 2, head)
-        canvas.via(x, head)
+        canvas.box("Metal1", x - VIA_PAD / 2, foot, x + VIA_PAD / 2, head)
     else:
         canvas.box("Metal1", x - VIA_PAD / 2, head, x + VIA_PAD / 2, second_heights[net])
         canvas.via(x, second_heights[net])
@@ -217,9 +216,9 @@ sources = [[source_dummy] + [{"A": source_a, "B": source_b, "C": source_c}[unit]
 
 # n-pair loads, MD1 (A) with MD2 (B) and MD3 (C) with MD4 (D), mirrored about the row's centre
 load_a = mos("pmosHV", 10, 2, 2, "NP", "NP", "VDD")
-load_b = mos("pmosHV", 10.25, 2, 2, "PM", "NP", "VDD")
+load_b = mos("pmosHV", 10.15, 2, 2, "PM", "NP", "VDD")
 load_c = mos("pmosHV", 10, 2, 2, "NM", "NM", "VDD")
-load_d = mos("pmosHV", 10.25, 2, 2, "PP", "NM", "VDD")
+load_d = mos("pmosHV", 10.15, 2, 2, "PP", "NM", "VDD")
 load_dummy = dummy("pmosHV", 10, 2)
 loads = [load_dummy, load_a, load_b, load_b, load_a, load_c, load_d, load_d, load_c, load_dummy]
 
