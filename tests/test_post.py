@@ -309,12 +309,14 @@ def test_startup_reads_the_slowest_line(name, slowest, tmp_path):
     others = [values[f"settle_{line}_us"] for line in startup.SIGNALS if line != slowest]
     assert others == pytest.approx([FAST_US] * len(others), rel=1e-3)
     assert values["leak_pct"] == pytest.approx(1e-3, rel=1e-3)
+    assert values["settle_after_ramp_us"] == pytest.approx(SETTLE_US + 2.7 / 3.3 - 0.99, rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["dead", "drift"])
 def test_startup_line_that_never_settles_reads_the_whole_run(name, tmp_path):
     values = figures("startup", startup.startup, startup_case(name, tmp_path))
     assert values["settle_us"] == pytest.approx(24 - 2.7 / 3.3 * 1, rel=1e-4)
+    assert values["settle_after_ramp_us"] == pytest.approx(24 - 0.99, rel=1e-4)
 
 
 # abort: gate waveforms of known crossings, in ns, edges of 1 V/ns on a 3.3 V supply
