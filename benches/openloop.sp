@@ -18,6 +18,9 @@ rref refsource ref 10
 vcm inn 0 dc 0
 rshunt inp inn 0.1
 
+* a 1 Tohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
+.options rshunt=1e12
+
 .control
 set wr_singlescale
 op

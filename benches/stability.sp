@@ -11,6 +11,9 @@ vinj x out dc 0 ac 1
 vin source 0 dc 1
 rin source inp 10
 
+* a 100 Gohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
+.options rshunt=1e11
+
 .control
 set wr_singlescale
 op

@@ -27,6 +27,9 @@ Stability margins from one point
 Noise operating point after the tail change
    After the n tail was widened, the noise bench's operating point failed: gmin stepping and source stepping both stopped on singular rppd internal nodes, and the fallback transient operating point ended in 'timestep too small'. A 1 Tohm shunt on every node (``.options rshunt=1e12``) lets it converge. Its noise is below 1 pV/rtHz at a 10 kohm node, so the figures are unchanged to three digits.
 
+Operating points on the extracted input stage
+   Once the benches simulated the extracted csa_gm, the openloop and stability operating points at ss_cold failed gmin and source stepping and were found only by ngspice's transient fallback (66 times in the openloop run). The extraction draws the stage as 214 units with their junctions instead of eight devices. More DC iterations (``itl1=1000``) did not help, and more gmin and source steps made it fail outright. A shunt on every node lets it converge: 1 Tohm in the openloop deck, 100 Gohm in the stability deck, whose first operating point still fell back with 1 Tohm. The ss_cold figures agree with the fallback's within 0.02 % (``signoff sim signoff/senseamp.toml stability --corner ss_cold``: unity-gain frequency at VDD − 0.1 V 3.1477 MHz against 3.1472 MHz).
+
 Test inputs not reproducible from the commit
    The measurement tests read ngspice raw files that were produced outside the test run and ignored by git, so a clean clone had no inputs. The test session now simulates every deck under ``tests/cases`` before the tests run, and fails on an ngspice error.
 
