@@ -17,6 +17,9 @@ xgaten inn sn vdd 0 vdd 0 csa_tgate
 vcm inn 0 dc 0
 rshunt inp inn 0.1
 
+* a 1 Tohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
+.options rshunt=1e12
+
 .control
 set wr_singlescale
 op
