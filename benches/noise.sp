@@ -42,9 +42,7 @@ foreach gate xshuntp xshuntn
   let gates = gates + onoise_n.xsense.{$gate}.xmn.nsg13_hv_nmos^2 + onoise_n.xsense.{$gate}.xmp.nsg13_hv_pmos^2
 end
 
-* the summing stage's current sources; the drawn input stage's units carry no schematic names
-let sources = onoise_n.xsense.xopamp.xsumming.xmp7.nsg13_hv_pmos^2 + onoise_n.xsense.xopamp.xsumming.xmp8.nsg13_hv_pmos^2
-let sources = sources + onoise_n.xsense.xopamp.xsumming.xmn11.nsg13_hv_nmos^2 + onoise_n.xsense.xopamp.xsumming.xmn12.nsg13_hv_nmos^2
+* the drawn core's units carry no schematic names, so the amplifier's share is the remainder
 let amplifier = onoise_spectrum^2 - network - gates
 
 * a wrong gain means a wrong operating point, and a silent rppd a wrong model, so neither may give a figure
@@ -65,7 +63,6 @@ let input_nv = inoise_spectrum*1e9
 let network_nv = sqrt(network)/gain*1e9
 let gates_nv = sqrt(gates)/gain*1e9
 let amplifier_nv = sqrt(amplifier)/gain*1e9
-let summing_sources_nv = sqrt(sources)/gain*1e9
-print input_nv network_nv gates_nv amplifier_nv summing_sources_nv
+print input_nv network_nv gates_nv amplifier_nv
 .endc
 .end

@@ -14,6 +14,8 @@ rin source inp 10
 * a 100 Gohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
 .options rshunt=1e11
 
+.save v(out) v(x) v(vdd)
+
 .control
 set wr_singlescale
 op

@@ -22,8 +22,10 @@ rshunt inp inn 0.1
 + @n.xdut.xopamp.xoutput.xmno.nsg13_hv_nmos[ids]
 .csparam ramp={ramp}
 .control
+* a slow ramp is stepped more coarsely, 50 ns at 100 us, still 1 % of the 5 us row
 let stop = ramp + 23u
-tran 5n $&stop 0 5n
+let most = 5n*max(1, ramp/10u)
+tran 5n $&stop 0 $&most
 
 * core current seen as the drop across the core resistor; the p lines as drives from VDD
 let core = v(xdut.xbias.rs)
