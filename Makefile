@@ -87,24 +87,25 @@ gm-sweep: netlist layout
 JOBS ?= 3
 CROSSINGS_FOLDER := build/crossings
 
-crossings: deps netlist
+crossings: deps netlist layout
 	$(PYTHON) benches/crossings.py --jobs $(JOBS) $(CROSSINGS_FOLDER)
 	@mkdir -p doc
 	$(PYTHON) -m csa.post.crossings --config benches/crossings.toml --command "make crossings" \
 	  $(CROSSINGS_FOLDER) doc/crossings.txt
 
-# mismatch at tt, outside CI; a sample that fails is listed in the table, so signoff sim may exit non-zero
+# mismatch at tt, outside CI; a sample that fails is listed in the table, so signoff sim may exit non-zero.
+# Both run on the schematic, as the specification's offset rows are a schematic mismatch run.
 OFFSET_SAMPLES ?= 200
 OPENLOOP_SAMPLES ?= 20
 MISMATCH_FOLDER := build/mismatch
 MISMATCH_TABLE ?= doc/mismatch.txt
 
-mismatch: deps netlist
+mismatch: deps netlist layout
 	@mkdir -p $(MISMATCH_FOLDER) $(dir $(MISMATCH_TABLE))
-	-signoff sim $(CONFIG) offset --corner tt --samples $(OFFSET_SAMPLES) -j $(JOBS) \
+	-signoff sim $(CONFIG) offset --schematic --corner tt --samples $(OFFSET_SAMPLES) -j $(JOBS) \
 	  --out $(MISMATCH_FOLDER)/offset > $(MISMATCH_FOLDER)/offset.log 2>&1
-	-signoff sim $(CONFIG) openloop --corner tt --samples $(OPENLOOP_SAMPLES) -j $(JOBS) \
+	-signoff sim $(CONFIG) openloop --schematic --corner tt --samples $(OPENLOOP_SAMPLES) -j $(JOBS) \
 	  --out $(MISMATCH_FOLDER)/openloop > $(MISMATCH_FOLDER)/openloop.log 2>&1
-	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch" \
+	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch (schematic)" \
 	  --offset $(MISMATCH_FOLDER)/offset $(OFFSET_SAMPLES) \
 	  --openloop $(MISMATCH_FOLDER)/openloop $(OPENLOOP_SAMPLES) $(MISMATCH_TABLE)

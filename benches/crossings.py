@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 
 # the shortest bench of each block
-BENCHES = ("openloop", "stability", "startup", "supply", "function", "tgate", "offset", "failsafe", "abort", "noise")
+BENCHES = ("openloop", "stability", "headroom", "startup", "supply", "function", "tgate", "offset", "failsafe", "abort", "noise")
 
 
 def reads(bench, parameter):
