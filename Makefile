@@ -51,11 +51,11 @@ doc/layout_%.png: build/gds/%.gds layout/png.py
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
+signoff: deps netlist layout
 	signoff run $(CONFIG)
 
 # every bench at the typical corner, figures only
-typical: deps netlist
+typical: deps netlist layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 benches/function.sp: benches/function_deck.py

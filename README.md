@@ -25,7 +25,7 @@ from a 2.7 V to 3.6 V supply over −40 °C to 125 °C. The input stage is a wea
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, made by `signoff run signoff/senseamp.toml` (every bench at the four corners, offset with 30 mismatch samples at tt). None is from an extracted layout yet, although the specification judges GBW, its ratio and the phase margins on the extracted core.
+Figures are from the schematic with estimated wire loads, made by `signoff run signoff/senseamp.toml` (every bench at the four corners, offset with 30 mismatch samples at tt). They were made before csa_gm was drawn. The section Layout compares the rows that the extraction moves, GBW, its ratio and the phase margins, which the specification judges on the extracted core.
 
 | row | limit | result | worst corner | bench |
 |---|---|---|---|---|
@@ -62,10 +62,10 @@ Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C an
 
 Two commands, from a clone on a machine with the tools below:
 
-    make typical     # builds the netlists and runs every bench at tt, printing its figures
+    make typical     # builds the netlists and the layout, and runs every bench at tt, printing its figures
     make test        # installs the Python packages and runs the measurement tests
 
-`.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole run takes about 10 minutes on 8 cores.
+`.ci/run` builds everything from source, the netlists and the drawn cells' GDS, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. With csa_gm simulated from its extraction, `signoff run signoff/senseamp.toml -j 3` takes about 40 minutes, half of it for the planted faults, and `signoff run signoff/core.toml` about one minute.
 
 ## Tools
 
@@ -73,6 +73,7 @@ Two commands, from a clone on a machine with the tools below:
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
+| KLayout 0.30 | draws csa_gm from the kit's PCells (`make layout`) and renders its figure (`make layout-png`) |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (sg13_hv MOS, rppd, cap_cmim, sg13g2_stdcell) |
 | Python 3.11 | numpy, scipy and pytest from PyPI, pinned in `requirements.txt` |
@@ -82,7 +83,7 @@ Two commands, from a clone on a machine with the tools below:
 | cell | view | contents |
 |---|---|---|
 | csa_bias | xschem | beta multiplier (K = 4, weak inversion, rppd), start-up released by a copy of the core current, VBP, VBN, VCP, VCN |
-| csa_gm | xschem | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
+| csa_gm | xschem, layout | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
 | csa_summing | xschem | folded cascode with cascoded mirrors, floating class-AB control |
 | csa_output | xschem | class-AB output, Miller cap_cmim with zero-nulling rppd |
 | csa_network | xschem | rppd difference network from one 5 kohm unit, always-on gates in R2 |
@@ -104,14 +105,31 @@ Ports of csa_top:
 | VDDD | 1.2 V ± 10 % | supply of the test control lines |
 | LADDER_EN, SHUNT_OFF, TIE_EN, TAP[3:0] | 1.2 V logic | test-mode lines, all low in normal mode |
 
+## Layout
+
+csa_gm is drawn by `layout/csa_gm.py`, a KLayout script that places the kit's PCells one at a time and draws every wire itself, with helpers shared by the drawn cells in `layout/draw.py`. `make layout` writes `build/gds/csa_gm.gds`. Each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside its pair. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows. The p tail sits in its own VDD well as four bias units. Every NMOS row has a substrate tie strip along it, and the n pair's two strips are the only ties within 20 µm of it.
+
+![csa_gm layout](doc/layout_csa_gm.png)
+
+The figure is rendered from the GDS by `make layout-png` (`layout/png.py`). The cell measures 18 431 µm² and its extraction adds 1069 fF of wiring capacitance.
+
+`signoff/core.toml` signs the drawn cell off: DRC, LVS and extraction, the project's gm_ratio row (at most 1.26) on the extracted cell through the gmsweep bench, and the planted substrate-tie fault, which LU.b flags on all 22 n pair units. The main configuration simulates the extracted csa_gm in every bench. Its rows moved as follows, worst over the four corners, from `signoff sim signoff/senseamp.toml openloop stability` on the extracted cell against the schematic run of the section Results.
+
+| row | schematic, estimated wire loads | extracted csa_gm | worst corner |
+|---|---|---|---|
+| gbw | 2.54 MHz | 2.54 MHz | ss_hot |
+| gbw_ratio | 1.220 | 1.231 | ff_hot |
+| pm_low, pm_mid, pm_high | 78.5°, 75.9°, 78.2° | 78.9°, 75.8°, 78.4° | ff_hot, ff_hot, ss_cold |
+| gm_ratio | 1.235 | 1.235 | tt |
+
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`. Control lines are driven through sg13g2_buf_1 on VDDD, REF through 10 ohm, the shunt as 0.1 ohm from its common-mode source, and OUT carries 10 pF. CPU time is for one corner (one sample for offset), measured with `signoff sim` on this machine.
 
 | bench | what it runs | figures | CPU time |
 |---|---|---|---|
-| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 11 s |
-| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V | pm_low_deg, pm_mid_deg, pm_high_deg | 2 s |
+| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 126 s |
+| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V | pm_low_deg, pm_mid_deg, pm_high_deg | 15 s |
 | offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 12 s a sample |
 | startup | csa_top, VDD from 0 V to the corner's supply in 1 µs | settle_us, leak_pct | 13 s |
 | supply | csa_top in normal mode | idd_ua, ladder_ua | 7 s |
@@ -121,7 +139,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4 | gain_error_pct, gates_on, lines_stuck | 14 s |
 | abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together | overlap_ns, gap_ns | 18 s |
 
-`make gm-sweep` runs a DC gm(Vcm) sweep of csa_gm into the summing stage at the four corners with the Zener width ±10 % and the n tail ratio ±5 %. Its result is in `doc/gmsweep.txt`, written by that target.
+The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
 
 ## Documents
 
