@@ -18,7 +18,7 @@ POWER_SPINE = 1.2
 
 # Metal3 spines in one channel on the left, nearest first, ports named as in the schematic
 CHANNEL = ["VSS", "VDD", "VBN", "VBP", "VCN", "VCP", "NP", "NM", "PP", "PM", "GP", "GN",
-           "VBS", "FM", "FP", "X1", "Y1", "SM1", "SM2", "VABP", "VABN", "VAFN", "AP2", "AN2", "AF2"]
+           "VBS", "FM", "FP", "X1", "Y1", "SM1", "SM2", "VABP", "VABN", "VAFN", "AP2", "AN2", "AF2", "AF3"]
 PORTS = ["NP", "NM", "PP", "PM", "VBP", "VBN", "VCP", "VCN", "GP", "GN", "VDD", "VSS"]
 spines = {}
 x = -2.0
@@ -156,7 +156,7 @@ n_bias = [dummy("nmosHV", 4, 4),
           mos("nmosHV", 2, 1, 2, "VABN", "VABN", "AN2"),      # MBN3
           mos("nmosHV", 1.2, 0.5, 1, "AN2", "AN2", "VSS"),    # MBN2
           mos("nmosHV", 2, 1, 2, "VAFN", "VAFN", "AF2"),      # MBF3
-          mos("nmosHV", 8, 4, 4, "AF2", "AF2", "VSS"),        # MBF2
+          mos("nmosHV", 8, 4, 4, "AF2", "AF2", "AF3"),        # MBF2
           dummy("nmosHV", 8, 4)]
 
 # mirror MN11 (A) and MN12 (B), twelve two-finger units each, common centroid over four rows
@@ -196,6 +196,21 @@ for index, net in enumerate(("VSS", "SM1", "SM2", "VSS")):
         canvas.via(x, second_heights[net])
         canvas.track(second_heights[net], 0.0, x + VIA_PAD / 2, TRACK)
 canvas.track(foot, 0.0, x + VIA_PAD / 2, TRACK)
+
+# RBF1 to RBF6, the replica's degeneration, six RS units in series right of them: AF3 enters at the
+# first unit's foot, heads and feet are joined in turn on Metal1, and the last foot sits on the VSS track
+chain = [n_right + 4.0 + 3.0 * (4 + index) + 1.0 for index in range(6)]
+for x in chain:
+    canvas.top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(x - 1.0, bottom)))
+for index, (x, x_next) in enumerate(zip(chain, chain[1:])):
+    y = head if index % 2 == 0 else foot
+    canvas.box("Metal1", x - VIA_PAD / 2, y - VIA_PAD / 2, x_next + VIA_PAD / 2, y + VIA_PAD / 2)
+replica = n_rows[0][1]["AF3"]
+canvas.track(replica, 0.0, chain[0] + VIA_PAD / 2, TRACK)
+canvas.via(chain[0], replica)
+canvas.box("Metal1", chain[0] - VIA_PAD / 2, replica, chain[0] + VIA_PAD / 2, foot)
+canvas.via(chain[-1], foot)
+canvas.track(foot, 0.0, chain[-1] + VIA_PAD / 2, TRACK)
 
 # p cascodes MP9 (A) and MP10 (B) interdigitated, then MPF beside MPA
 cascode_a = mos("pmosHV", 4, 1, 2, "X1", "VCP", "FM")

@@ -168,5 +168,24 @@ C {lab_pin.sym} 1220 200 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MBF2 l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l109 sig_type=std_logic lab=AF2}
 C {lab_pin.sym} 1180 400 0 0 {name=l110 sig_type=std_logic lab=AF2}
-C {lab_pin.sym} 1220 430 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 430 0 1 {name=l111 sig_type=std_logic lab=AF3}
 C {lab_pin.sym} 1220 400 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {six RS units at a sixth of the current, so the replica's gate sits where the degenerated mirror's does} 1260 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1220 600 0 0 {name=RBF1 w=2u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 570 0 1 {name=l200 sig_type=std_logic lab=AF3}
+C {lab_pin.sym} 1220 630 0 1 {name=l201 sig_type=std_logic lab=BF1}
+C {sg13g2_pr/rppd.sym} 1320 600 0 0 {name=RBF2 w=2u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 570 0 1 {name=l202 sig_type=std_logic lab=BF1}
+C {lab_pin.sym} 1320 630 0 1 {name=l203 sig_type=std_logic lab=BF2}
+C {sg13g2_pr/rppd.sym} 1420 600 0 0 {name=RBF3 w=2u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 570 0 1 {name=l204 sig_type=std_logic lab=BF2}
+C {lab_pin.sym} 1420 630 0 1 {name=l205 sig_type=std_logic lab=BF3}
+C {sg13g2_pr/rppd.sym} 1520 600 0 0 {name=RBF4 w=2u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 570 0 1 {name=l206 sig_type=std_logic lab=BF3}
+C {lab_pin.sym} 1520 630 0 1 {name=l207 sig_type=std_logic lab=BF4}
+C {sg13g2_pr/rppd.sym} 1620 600 0 0 {name=RBF5 w=2u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1620 570 0 1 {name=l208 sig_type=std_logic lab=BF4}
+C {lab_pin.sym} 1620 630 0 1 {name=l209 sig_type=std_logic lab=BF5}
+C {sg13g2_pr/rppd.sym} 1720 600 0 0 {name=RBF6 w=2u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1720 570 0 1 {name=l210 sig_type=std_logic lab=BF5}
+C {lab_pin.sym} 1720 630 0 1 {name=l211 sig_type=std_logic lab=VSS}
