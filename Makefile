@@ -106,6 +106,6 @@ mismatch: deps netlist layout
 	  --out $(MISMATCH_FOLDER)/offset > $(MISMATCH_FOLDER)/offset.log 2>&1
 	-signoff sim $(CONFIG) openloop --schematic --corner tt --samples $(OPENLOOP_SAMPLES) -j $(JOBS) \
 	  --out $(MISMATCH_FOLDER)/openloop > $(MISMATCH_FOLDER)/openloop.log 2>&1
-	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch (schematic)" \
+	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch" --schematic \
 	  --offset $(MISMATCH_FOLDER)/offset $(OFFSET_SAMPLES) \
 	  --openloop $(MISMATCH_FOLDER)/openloop $(OPENLOOP_SAMPLES) $(MISMATCH_TABLE)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, a second review added two cases on the test mode, and a third review read the schematic after it ran at four corners. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures are from the schematic, made by ``signoff run signoff/senseamp.toml``, and each names its bench.
+The plan was reviewed before design work began, a second review added two cases on the test mode, and a third review read the schematic after it ran at four corners. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures name their bench and say whether they come from the schematic or the extracted core (csa_gm and csa_summing drawn and extracted, every other block from its schematic). Unless a row says otherwise, extracted-core figures come from ``signoff run signoff/senseamp.toml`` in CI on a clean clone.
 
 First review
 ------------
@@ -24,27 +24,27 @@ First review
      - Total gm dips to 0.83 of its end value at each handover (ratio 1.207 for ideal devices), and body effect, DIBL and Zener sizing add to it.
      - serious
      - n pair and Zener NMOS at L = 2 um, PMOS wells on the tail node, Zener from the pair's fingers, n tail ratio centred by a gm sweep over the four corners.
-     - Run. openloop at four corners with 5 mV refinement: ratio 1.204 (ss_hot) to 1.220 (ff_hot). ``make gm-sweep`` with the Zener ±10 % and the tail ratio ±5 %: worst 1.293 at tt with the tail 5 % wide (``doc/gmsweep.txt``). Extracted core not yet run.
+     - Run. openloop on the extracted core at four corners with 5 mV refinement: ratio 1.188 to 1.267 (ss_cold). gmsweep on the extracted csa_gm: gm ratio 1.218 to 1.240. ``make gm-sweep`` with the Zener ±10 % and the tail ratio ±5 % on the schematic of the first cut: worst 1.293 at tt with the tail 5 % wide (``doc/gmsweep.txt``). ``make mismatch``: 1.230 to 1.281 over 20 schematic samples at tt.
    * - 3
      - With I0 = 2.5 uA and Cc = 5.5 pF the GBW at ss_hot is only 14 % above the 2 MHz row.
      - serious
      - I0 = 3 uA and Cc near 5 pF. Output pole placed for the ff_hot peak.
-     - Run. openloop gbw_min 2.54 MHz at ss_hot and 2.81 MHz at ss_cold. stability at ff_hot: 75.9 deg at mid-range, the lowest margin of any corner.
+     - Run. openloop on the extracted core: gbw_min 2.43 MHz at ss_hot. stability on the extracted core: 67.6 deg at ff_hot at mid-range, the lowest margin of any corner.
    * - 4
      - Per-device mismatch taken as a pair figure makes the offset 4.24 mV, and a 30-sample sigma can read 1.21 times high.
      - serious
      - Budget from per-instance figures: amplifier 2.9 mV, network and gates 1.0 mV, total 3.1 mV.
-     - Run. offset, 30 samples at tt: sigma 1.00, 0.80, 0.82 and 0.78 mV at the four taps. The 200-sample run is not yet run.
+     - Run. offset on the extracted core, 30 samples at tt: sigma 0.61, 0.55, 0.56 and 0.73 mV at the four taps. ``make mismatch``, 200 schematic samples at tt: 0.73, 0.66, 0.66 and 0.84 mV (``doc/mismatch.txt``).
    * - 5
      - A 10 MHz tester clock gives SETTLE about two closed-loop time constants, so strobes read an unsettled output.
      - serious
      - Tester clock at most 1 MHz, SETTLE = 16 us, open step 4 us.
-     - Not yet run: the sequencer and the sequence bench are not built. At tt the lowest open-loop GBW is 3.45 MHz, so the closed-loop time constant 11/(2π·GBW) is 0.51 us and 16 us is 32 time constants.
+     - Not yet run: the sequencer and the sequence bench are not built. The lowest open-loop GBW on the extracted core is 2.43 MHz (ss_hot), so the closed-loop time constant 11/(2π·GBW) is 0.72 us and 16 us is 22 time constants.
    * - 6
      - The always-on gate in R2 cancels the shunt gate's Ron only in part, and the residual peaks between the usual test points.
      - serious
      - Shunt gate Ron at most 150 ohm anywhere in the range at ss_cold, main gate ten unit gates, R2 gate one. Eight shunt common modes including the worst point.
-     - Run. tgate bench: 122 ohm at ss_cold, 134 ohm at ss_hot. function bench: 0.074 % at tt (worst at 2.51 V), 0.090 % at ss_cold, 0.084 % at ss_hot, 0.094 % at ff_hot. The ff_hot figure was 0.98 % at 0 V with a −50 mV sense voltage until the fold nodes were lowered (see the failure notes). The REF and 50 mV common-mode crossing runs are not yet run.
+     - Run. tgate bench: 122 ohm at ss_cold, 134 ohm at ss_hot. function bench: 0.074 % at tt (worst at 2.51 V), 0.090 % at ss_cold, 0.084 % at ss_hot, 0.094 % at ff_hot. The ff_hot figure was 0.98 % at 0 V with a −50 mV sense voltage until the fold nodes were lowered (see the failure notes). ``make crossings`` at REF 1.1 V and 1.3 V at tt, ss_cold and ff_hot (extracted core): at most 0.114 % (ss_cold, REF 1.1 V). A 50 mV common-mode sweep is not run.
    * - 7
      - When TM falls during a tap, the seven shifters flip together and a shunt gate turns on before a tie gate is off, shorting the ladder into the shunt.
      - minor
@@ -54,12 +54,12 @@ First review
      - A release device driven by the weak-inversion core never turns fully off, and settle_us cannot see the leak.
      - minor
      - The start-up injector is released by a mirrored copy of the core current.
-     - Run. startup at four corners: settled in 1.30 to 1.36 us, the injector carries at most 0.001 % of the core current.
+     - Run. startup on the extracted core at four corners: every bias line and the output current settled in 1.19 to 1.86 us, and the injector carries at most 0.001 % of the core current.
    * - 9
      - REF at 0.2 V with a 0 V shunt puts the amplifier inputs at 0.018 V.
      - minor
      - REF range 1.1 V to 1.3 V.
-     - Not yet run: the REF crossing runs are on the pending list.
+     - Run. ``make crossings`` at REF 1.1 V and 1.3 V at tt, ss_cold and ff_hot (extracted core): headroom at least 60.4 mV, open-loop gain at least 121.6 dB, gain error at most 0.114 %.
    * - 10
      - Icarus through d_cosim writes 0 to every input at time 0, so TM low gives no edge for the asynchronous clear.
      - minor
@@ -74,7 +74,7 @@ First review
      - hv NMOS flicker noise takes the input noise over the 40 nV/rtHz stretch row at ss_hot.
      - minor
      - n pair WL of 800 um², long summing-stage mirror.
-     - Run. noise at four corners: 42.0 nV/rtHz at tt and 55.3 at ss_hot, stretch row unmet. The summing stage's top sources and mirror give 34 nV/rtHz of it at tt, the pairs 10 and 12. The next step is top sources with a lower gm for their current.
+     - Run. noise on the extracted core at four corners: 37.4 to 52.6 nV/rtHz (ss_hot), stretch row unmet. On the schematic of the first cut the summing stage's top sources and mirror gave 34 nV/rtHz of 42.0 at tt; after the third review's repairs the mirror is degenerated and ss_hot fell from 55.3 to 52.6.
 
 Second review
 -------------
@@ -116,23 +116,23 @@ The schematic was read after its first runs at four corners, with operating poin
    * - 1
      - ff_hot with the amplifier inputs at 0.1 V: the p pair has 0.151 V of VDS against a saturation voltage of 0.139 V, the top sources 0.266 V against 0.257 V and the mirror 0.343 V against 0.307 V. The fold nodes rise when hot while the p pair's VSG falls, and the top sources run at about 0.27 V of overdrive into a fixed 0.25 V.
      - serious
-     - The top sources run at a third of the unit density from their own diode, the mirror at W/L = 48, the p cascodes at half density. VCN is an MN10 replica standing on half of a p-pair replica plus a PTAT step, so the fold nodes sit midway between the mirror's and the p pair's saturation at every corner (0.29 V at ff_hot, 0.34 V at tt, 0.36 V at ss_cold). VCP is one n unit through 88 kohm, a PTAT drop that follows the top sources' saturation voltage.
+     - The top sources run at a third of the unit density from their own diode, the mirror at W/L = 48 (192 um by 4 um), the p cascodes at half density. VCN is an MN10 replica standing on half of a p-pair replica plus a PTAT step, so the fold nodes sit midway between the mirror's and the p pair's saturation at every corner (0.29 V at ff_hot, 0.34 V at tt, 0.36 V at ss_cold). VCP is one n unit through 88 kohm, a PTAT drop that follows the top sources' saturation voltage.
      - Run. headroom bench (row headroom, at least 50 mV, from sense copies of the devices, so it runs on the extracted core): smallest margin 128 mV at tt, 96 mV at ss_cold (top sources), 103 mV at ss_hot and 60 mV at ff_hot (mirror, with the p pair at 66 mV). The 100 mV aim is not met at ff_hot and ss_cold (see the failure notes).
    * - 2
      - The class-AB quiescent current moves fourfold, from 39 uA at ss_cold with the inputs at 0.1 V to 161 uA at ff_hot. The floating control carries the right branch's current, which the n pair pulls down with common mode, and the replica floating source carries 0.27 uA against 12.27 uA.
      - moderate
-     - The n pair drives PMOS loads mirrored crosswise into the bottom fold, so both summing branches carry the top sources' 12 uA at any common mode. The floating source's NMOS gets its own gate line from a replica of the mirror, so it splits the branch current as the control does (within 15 % at every corner).
+     - The n pair drives PMOS loads mirrored crosswise into the bottom fold, so both summing branches carry the top sources' 12 uA at any common mode. The floating source's NMOS gets its own gate line from a replica of the mirror, degenerated as the mirror is, so it splits the branch current as the control does (within 15 % at every corner).
      - Run. headroom bench, rows output_iq_low (at least 40 uA) and output_iq_high (at most 200 uA): 55 to 69 uA at ss_cold, 91 to 111 uA at tt, 106 to 119 uA at ss_hot and 142 to 167 uA at ff_hot. The spread between corners is the PTAT bias current, 0.69 to 1.45 times its tt value.
    * - 3
      - The startup bench judges only the drop across the core resistor, the fastest node, so a slow VCN, VCP or output bias cannot fail the row.
      - moderate
      - settle_us is the slowest of the core current, VBP and VCP (as drives from VDD), VBN, VCN and the output stage's quiescent current, each within 1 % of its final value.
-     - Run. startup: 2.08 us at ss_cold, where the output current is the slowest line, and 1.0 us or less for every bias line at every corner.
+     - Run. startup on the extracted core: 1.86 us at ss_cold, where the output current is the slowest line. On a 100 us ramp (row startup_slow_ramp) every line is within 1 % at most 1.12 us after VDD reaches its final value.
    * - 4
      - The supply bench runs at one common mode, while the quiescent current moved by 36 % with it at ss_cold.
      - minor
      - idd_ua is the largest of three plateaus with the shunt at 0 V, VDD/2 and VDD.
-     - Run. supply: 180 uA at tt. At ss_cold the three plateaus are 117, 117 and 113 uA.
+     - Run. supply on the extracted core: 180 uA at tt. On the schematic at ss_cold the three plateaus are 117, 117 and 113 uA.
    * - 5
      - The start-up pull-up is in strong inversion, so its current grows with supply, and the release margin is 1.38 at ff, −40 °C, 3.6 V with wcs resistors. The Zener carries 7 % of the p tail at 0.1 V at ff_hot.
      - minor

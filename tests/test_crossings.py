@@ -102,6 +102,22 @@ def test_two_summary_lines_fail(tmp_path):
         collected(folder)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_added_by_a_rows_settings_is_not_the_crossings(order, tmp_path):
+    folder = copy_case(tmp_path)
+    lines = ["startup ss_cold_bcs: settle_us=1.5, leak_pct=1e-06",
+             "startup ss_cold_bcs ramp=100u: settle_us=25.1, leak_pct=1e-06"]
+    (folder / "ss_cold_bcs" / "startup.log").write_text("\n".join(lines[::order]) + "\n")
+    found = verdicts(collected(folder))
+    assert found[("ss_cold_bcs", "startup", "settle_us", "startup")] == ("1.5", "met")
+
+
+def test_printed_settings_match_numerically():
+    assert crossings.same_setting(["temp=-40.0", "vdd=3.6"], {"vdd": "3.6", "temp": "-40"})
+    assert not crossings.same_setting(["ramp=100u", "vdd=3.6"], {"vdd": "3.6"})
+    assert not crossings.same_setting(["temp=-40.0"], {"temp": "40"})
+
+
 def test_missing_or_empty_run_list_fails(tmp_path):
     folder = copy_case(tmp_path)
     (folder / "runs.json").write_text("[]\n")

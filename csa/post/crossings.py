@@ -33,16 +33,33 @@ class Line(NamedTuple):
     verdict: str
 
 
-def read_log(path, bench):
-    """Figures of one signoff sim run as {name: (lowest, highest, printed)}, or the reason it gave none."""
+def same_setting(printed, asked):
+    """True when signoff's printed settings (temp=-40.0) are the ones asked for (temp=-40)."""
+    def parse(tokens):
+        pairs = {}
+        for token in tokens:
+            name, _, value = token.partition("=")
+            try:
+                pairs[name] = float(value)
+            except ValueError:
+                pairs[name] = value
+        return pairs
+    return parse(printed) == parse(f"{name}={value}" for name, value in asked.items())
+
+
+def read_log(path, bench, settings=None):
+    """Figures of one signoff sim run as {name: (lowest, highest, printed)}, or the reason it gave none.
+    A row with its own settings (at) adds runs to the log; only the run at the crossing's settings is read."""
     try:
         with open(path) as stream:
             text = stream.read()
     except OSError as error:
         raise MeasurementError(f"cannot read log {path}: {error.strerror}") from None
 
-    summaries = [line.split(": ", 1)[1] for line in text.splitlines()
-                 if line.startswith(bench + " ") and ": " in line]
+    headed = [line.split(": ", 1) for line in text.splitlines() if line.startswith(bench + " ") and ": " in line]
+    if len(headed) > 1 and settings is not None:
+        headed = [(head, summary) for head, summary in headed if same_setting(head.split()[2:], settings)]
+    summaries = [summary for _, summary in headed]
     if len(summaries) > 1:
         raise MeasurementError(f"{path}: {len(summaries)} summary lines of bench {bench}, one is expected")
     if not summaries:
@@ -107,7 +124,7 @@ def collect(folder, configuration, root="."):
     lines = []
     for run in runs:
         try:
-            lines += judge(run, read_log(os.path.join(folder, run["log"]), run["bench"]), rows)
+            lines += judge(run, read_log(os.path.join(folder, run["log"]), run["bench"], run["settings"]), rows)
         except KeyError as error:
             raise MeasurementError(f"{folder}/runs.json: a run lacks {error}") from None
     return lines

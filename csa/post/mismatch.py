@@ -133,6 +133,7 @@ def main(arguments):
     parser.add_argument("--command", default="make mismatch", help="command named in the table's first line")
     parser.add_argument("--offset", nargs=2, required=True, metavar=("FOLDER", "SAMPLES"))
     parser.add_argument("--openloop", nargs=2, required=True, metavar=("FOLDER", "SAMPLES"))
+    parser.add_argument("--schematic", action="store_true", help="the runs used signoff sim --schematic")
     parser.add_argument("table", help="text table to write")
     options = parser.parse_args(arguments)
     try:
@@ -141,8 +142,8 @@ def main(arguments):
         openloop_folder, openloop_count = options.openloop[0], int(options.openloop[1])
         offset = offset_lines(read_samples(offset_folder, "offset", offset_count, TAP_FIGURES), rows)
         openloop = openloop_lines(read_samples(openloop_folder, "openloop", openloop_count, OPENLOOP_FIGURES), rows)
-        text = table(offset, openloop, offset_count, options.command,
-                     limits.extracted_cells(options.config, options.root))
+        extracted = [] if options.schematic else limits.extracted_cells(options.config, options.root)
+        text = table(offset, openloop, offset_count, options.command, extracted)
         with open(options.table, "w") as stream:
             stream.write(text)
     except (MeasurementError, OSError, ValueError) as error:

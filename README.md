@@ -4,7 +4,7 @@ A rail-to-rail current-sense amplifier, hard IP for a power-management chip on I
 
     OUT = REF + 10·(INP − INN)
 
-from a 2.7 V to 3.6 V supply over −40 °C to 125 °C. The input stage is a weak-inversion constant-gm stage: complementary sg13_hv pairs share their tails through a diode-connected PMOS/NMOS Zener, which takes the spare current at mid-range and hands it to the surviving pair near either rail. The unity-gain bandwidth therefore stays within 30 % from rail to rail. The rest is plain: a beta-multiplier bias with start-up, a folded-cascode summing stage, a class-AB output stage with Miller compensation into 10 pF and an rppd difference network for the gain of 10. A test mode ties both inputs to one of four ladder taps, so the offset can be read as the pairs hand over.
+from a 2.7 V to 3.6 V supply over −40 °C to 125 °C. The input stage is a weak-inversion constant-gm stage: complementary sg13_hv pairs share their tails through a diode-connected PMOS/NMOS Zener, which takes the spare current at mid-range and hands it to the surviving pair near either rail. The unity-gain bandwidth therefore stays within 30 % from rail to rail. The rest is plain: a beta-multiplier bias with start-up, a folded-cascode summing stage with cascoded mirrors, a class-AB output stage with Miller compensation into 10 pF and an rppd difference network for the gain of 10. The n pair's currents reach the summing stage's bottom fold through PMOS mirrors, so both summing branches, and with them the class-AB control, carry the same 12 µA at any common mode. A test mode ties both inputs to one of four ladder taps, so the offset can be read as the pairs hand over.
 
 ```
         shunt gate        R1 10 kΩ              R2 100 kΩ
@@ -25,38 +25,53 @@ from a 2.7 V to 3.6 V supply over −40 °C to 125 °C. The input stage is a wea
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, made by `signoff run signoff/senseamp.toml` (every bench at the four corners, offset with 30 mismatch samples at tt). They were made before csa_gm was drawn. The section Layout compares the rows that the extraction moves, GBW, its ratio and the phase margins, which the specification judges on the extracted core.
+Every figure below comes from the run of `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at the commit that added this table, unless the row says otherwise. That configuration simulates the extracted csa_gm and csa_summing (capacitance only) in every bench, with csa_bias, csa_output, the network, the gates and the test-mode cells from their schematics, so "extracted core" below means exactly that. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
 
-| row | limit | result | worst corner | bench |
-|---|---|---|---|---|
-| dc_gain | ≥ 70 dB | 98.2 dB (115.9 at best) | ff_hot | openloop |
-| gbw | ≥ 2 MHz | 2.54 MHz | ss_hot | openloop |
-| gbw_ratio | ≤ 1.30 | 1.220 (1.204 at best) | ff_hot | openloop |
-| gbw_ratio_stretch | ≤ 1.20 | 1.220, unmet | ff_hot | openloop |
-| pm_low, pm_mid, pm_high | ≥ 55° | 78.5°, 75.9°, 78.2° | ff_hot, ff_hot, ss_cold | stability |
-| offset_tap1 to offset_tap4 | σ ≤ 4 mV | 1.00, 0.80, 0.82, 0.78 mV | tt, 30 samples | offset |
-| startup | ≤ 5 µs | 1.36 µs | tt | startup |
-| supply_current | ≤ 500 µA | 155 µA | tt | supply |
-| noise_stretch | ≤ 40 nV/√Hz | 55.3 nV/√Hz (42.0 at tt), unmet | ss_hot | noise |
-| function_typical | ≤ 0.5 % | 0.074 % | tt | function |
-| function | ≤ 1.5 % | 0.094 % | ff_hot | function |
-| test_sequence, model_gbw, logic_bench, setup_slack, hold_slack, route_violations | | not built yet | | |
+| row | limit | result | worst corner | from | bench |
+|---|---|---|---|---|---|
+| dc_gain | ≥ 70 dB | 117.6 dB (122.5 at best) | ss_hot | extracted core | openloop |
+| gbw | ≥ 2 MHz | 2.43 MHz (3.70 at best) | ss_hot | extracted core | openloop |
+| gbw_ratio | ≤ 1.30 | 1.267 (1.188 at best) | ss_cold | extracted core | openloop |
+| gbw_ratio_stretch | ≤ 1.20 | 1.267, unmet at three corners | ss_cold | extracted core | openloop |
+| pm_low, pm_mid, pm_high | ≥ 55° | 78.4°, 67.6°, 71.4° | ff_hot, ff_hot, ss_cold | extracted core | stability |
+| offset_tap1 to offset_tap4 | σ ≤ 4 mV | 0.61, 0.55, 0.56, 0.73 mV | tt, 30 samples | extracted core | offset |
+| startup | ≤ 5 µs | 1.86 µs | ss_cold | extracted core | startup |
+| supply_current | ≤ 500 µA | 180 µA | tt | extracted core | supply |
+| noise_stretch | ≤ 40 nV/√Hz | 52.6 nV/√Hz (37.4 at best), unmet | ss_hot | extracted core | noise |
+| function_typical | ≤ 0.5 % | 0.075 % | tt | extracted core | function |
+| function | ≤ 1.5 % | 0.091 % | ss_cold | extracted core | function |
+| test_sequence, model_gbw, logic_bench, setup_slack, hold_slack, route_violations | | not built yet | | | |
 
-The project adds rows of its own for the test mode and the shunt gates:
+The project adds rows of its own for the headroom and quiescent current of the amplifier, the test mode and the shunt gates:
 
-| row | limit | result | worst corner | bench |
-|---|---|---|---|---|
-| offset_test_node | ≤ 20 mV | 2.6 mV | tt, 30 samples | offset |
-| shunt_gate_ron | ≤ 150 Ω | 134 Ω | ss_hot | tgate |
-| ladder_off | ≤ 1 µA | 0.006 µA | ff_hot | supply |
-| failsafe_gain | ≤ 1.5 % | 0.047 % | ss_hot | failsafe |
-| failsafe_gates | 0 | 0 | every corner | failsafe |
-| failsafe_tap_loss | 0 | 0 | every corner | failsafe |
-| abort_overlap | 0 ns | 0 ns, with at least 2.2 ns between the gates | every corner | abort |
+| row | limit | result | worst corner | from | bench |
+|---|---|---|---|---|---|
+| headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted core | headroom |
+| output_iq_low | ≥ 40 µA | 55.4 µA | ss_cold | extracted core | headroom |
+| output_iq_high | ≤ 200 µA | 166.9 µA | ff_hot | extracted core | headroom |
+| startup_slow_ramp | ≤ 5 µs | 1.12 µs after VDD reaches its final value on a 100 µs ramp | ss_cold | extracted core | startup |
+| offset_test_node | ≤ 20 mV | 2.8 mV | tt, 30 samples | extracted core | offset |
+| shunt_gate_ron | ≤ 150 Ω | 134 Ω | ss_hot | schematic | tgate |
+| ladder_off | ≤ 1 µA | 0.006 µA | ff_hot | extracted core | supply |
+| failsafe_gain | ≤ 1.5 % | 0.040 % | ss_cold | extracted core | failsafe |
+| failsafe_gates | 0 | 0 | every corner | extracted core | failsafe |
+| failsafe_tap_loss | 0 | 0 | every corner | extracted core | failsafe |
+| abort_overlap | 0 ns | 0 ns | every corner | extracted core | abort |
 
-Six planted faults, each a patch in `tests/cases/faults/`, are caught by the same run: the Zener NMOS gate tied to its source (gbw_ratio reads 2.02), the start-up injector cut (startup reads 23 µs), the ladder enable swapped (ladder_off reads 123 µA and offset_test_node 1.95 V), the shifters' clear gated from VDD (failsafe_tap_loss reads 4) and the interlock without its cross-coupling (abort_overlap reads 1.5 ns).
+`signoff run -v signoff/core.toml`, in the same CI run, signs the drawn core off:
 
-Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet (the test sequencer, the Python model, the OpenROAD flow, the drawn core and the planted faults), is listed in `signoff/pending`, which CI prints.
+| row or check | limit | result | worst corner | from | bench |
+|---|---|---|---|---|---|
+| drc | no violation | none in either cell | | layout | |
+| lvs | match | 8 devices and 10 ports of csa_gm, 35 devices and 12 ports of csa_summing | | layout | |
+| gm_ratio | ≤ 1.26 | 1.240 (1.218 at best) | tt | extracted csa_gm | gmsweep |
+| fold_headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted csa_summing | headroom |
+
+Six planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs: the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (gbw_ratio), the start-up injector cut (startup), the ladder enable swapped (ladder_off and offset_test_node), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
+
+Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet (the test sequencer, the Python model, the OpenROAD flow and their planted faults), is listed in `signoff/pending`, which CI prints.
+
+The open item of this design is the supply's upper end. At 3.6 V and 27 °C or below, the class-AB control's NMOS stands at 2.3 V of VDS, and its impact-ionisation current gives the Miller nodes a small negative conductance, so the open-loop amplifier has a right-half-plane pole near 30 Hz. The closed loop stays stable, but the stability bench refuses the loop gain there. It shows only at crossings outside the four corners (see `doc/crossings.txt` and the failure notes), and it stands in `signoff/pending`.
 
 ## Use
 
@@ -73,18 +88,18 @@ Two commands, from a clone on a machine with the tools below:
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
-| KLayout 0.30 | draws csa_gm from the kit's PCells (`make layout`) and renders its figure (`make layout-png`) |
+| KLayout 0.30 | draws csa_gm and csa_summing from the kit's PCells (`make layout`) and renders their figures (`make layout-png`) |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (sg13_hv MOS, rppd, cap_cmim, sg13g2_stdcell) |
-| Python 3.11 | numpy, scipy and pytest from PyPI, pinned in `requirements.txt` |
+| Python 3.11 | numpy, scipy, pytest and the klayout module (for `layout/kit_rules.py`) from PyPI, pinned in `requirements.txt` |
 
 ## Cells
 
 | cell | view | contents |
 |---|---|---|
-| csa_bias | xschem | beta multiplier (K = 4, weak inversion, rppd), start-up released by a copy of the core current, VBP, VBN, VCP, VCN |
+| csa_bias | xschem | beta multiplier (K = 4, weak inversion, rppd), start-up released by a copy of the core current, VBP, VBN, VCN from an MN10 replica on half a p-pair replica, VCP from a PTAT drop |
 | csa_gm | xschem, layout | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
-| csa_summing | xschem | folded cascode with cascoded mirrors, floating class-AB control |
+| csa_summing | xschem, layout | folded cascode with cascoded mirrors, n-pair loads mirrored into the bottom fold, degenerated mirror, floating class-AB control with its replica |
 | csa_output | xschem | class-AB output, Miller cap_cmim with zero-nulling rppd |
 | csa_network | xschem | rppd difference network from one 5 kohm unit, always-on gates in R2 |
 | csa_ladder | xschem | 32 rppd units of 1 kohm between hv enable switches, taps at 1, 11, 21 and 31 units |
@@ -107,45 +122,44 @@ Ports of csa_top:
 
 ## Layout
 
-csa_gm is drawn by `layout/csa_gm.py`, a KLayout script that places the kit's PCells one at a time and draws every wire itself, with helpers shared by the drawn cells in `layout/draw.py`. `make layout` writes `build/gds/csa_gm.gds`. Each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside its pair. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows. The p tail sits in its own VDD well as four bias units. Every NMOS row has a substrate tie strip along it, and the n pair's two strips are the only ties within 20 µm of it.
+The core, csa_gm and csa_summing, is drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by both in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
 
-![csa_gm layout](doc/layout_csa_gm.png)
+In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
 
-The figure is rendered from the GDS by `make layout-png` (`layout/png.py`). The cell measures 18 431 µm² and its extraction adds 1069 fF of wiring capacitance.
+In csa_summing the top sources MP7/MP8 are common-centroid over six rows, with their bias diode taking one unit in the middle of each. The mirror MN11/MN12 is common-centroid over four rows, with its degeneration resistors RS1/RS2 beside it between shorted dummies, and the replica's six series units beside those. The n-pair loads MD1 to MD4 are interdigitated and mirrored about the row's centre, the cascodes are interdigitated pairs, and the floating source sits beside the class-AB control it copies. PMOS rows share one VDD well with ntap1 strips, ptap1 strips run between the NMOS rows, and every net is strapped on Metal2 to a Metal3 spine in a channel on the left, where the ports are labelled.
 
-`signoff/core.toml` signs the drawn cell off: DRC, LVS and extraction, the project's gm_ratio row (at most 1.26) on the extracted cell through the gmsweep bench, and the planted substrate-tie fault, which LU.b flags on all 22 n pair units. The main configuration simulates the extracted csa_gm in every bench. Its rows moved as follows, worst over the four corners, from `signoff sim signoff/senseamp.toml openloop stability` on the extracted cell against the schematic run of the section Results.
-
-| row | schematic, estimated wire loads | extracted csa_gm | worst corner |
+| cell | area | wiring capacitance | figure |
 |---|---|---|---|
-| gbw | 2.54 MHz | 2.54 MHz | ss_hot |
-| gbw_ratio | 1.220 | 1.231 | ff_hot |
-| pm_low, pm_mid, pm_high | 78.5°, 75.9°, 78.2° | 78.9°, 75.8°, 78.4° | ff_hot, ff_hot, ss_cold |
-| gm_ratio | 1.235 | 1.235 | tt |
+| csa_gm | 18 431 µm² | 1069 fF | ![csa_gm](doc/layout_csa_gm.png) |
+| csa_summing | 26 475 µm² | 1761 fF | ![csa_summing](doc/layout_csa_summing.png) |
+
+The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs both cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates both extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
+
+`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm and 11.2 µm in csa_summing, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. Control lines are driven through sg13g2_buf_1 on VDDD, REF through 10 ohm, the shunt as 0.1 ohm from its common-mode source, and OUT carries 10 pF. CPU time is for one corner (one sample for offset), measured with `signoff sim` on this machine.
+Each bench is a plain ngspice deck in `benches/`. Control lines are driven through sg13g2_buf_1 on VDDD, REF through 10 ohm (parameter `ref`, 1.2 V unless a crossing run sets it), the shunt as 0.1 ohm from its common-mode source, and OUT carries 10 pF. CPU time is for one corner at tt (one sample for offset) with the extracted core, measured with `signoff sim` on this machine.
 
 | bench | what it runs | figures | CPU time |
 |---|---|---|---|
-| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 126 s |
-| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V | pm_low_deg, pm_mid_deg, pm_high_deg | 15 s |
-| offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 12 s a sample |
-| startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`) | settle_us, leak_pct | 13 s |
-| supply | csa_top in normal mode | idd_ua, ladder_ua | 7 s |
-| noise | csa_top, .noise at 10 kHz referred to the shunt, with each group's share | input_nv | 5 s |
-| function | csa_top, eight shunt common modes from 0 V to VDD, two sense voltages each | gain_error_pct | 6 s |
+| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 400 s |
+| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | 24 s |
+| headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, iq_min_ua, iq_max_ua | 33 s |
+| offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 87 s a sample |
+| startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current | settle_us, settle_after_ramp_us, leak_pct | 134 s |
+| supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | 67 s |
+| noise | csa_top, .noise at 10 kHz referred to the shunt, with the network's and the gates' shares | input_nv | 15 s |
+| function | csa_top, eight shunt common modes from 0 V to VDD, two sense voltages each | gain_error_pct | 46 s |
 | tgate | one shunt gate swept from 0 V to VDD at 10 µA | ron_ohm | 1 s |
-| failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4 | gain_error_pct, gates_on, lines_stuck | 14 s |
-| abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together | overlap_ns, gap_ns | 18 s |
+| failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4 | gain_error_pct, gates_on, lines_stuck | 77 s |
+| abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together | overlap_ns, gap_ns | 90 s |
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
 
-`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp (parameter `ramp`) at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such.
+`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 841 figures to their rows with 5 missed or failed. At 3.6 V and 27 °C or below (ff at −40 °C, tt, and ff_hot with wcs resistors) the stability post refuses the loop gain, whose phase starts at −180 deg, because the open-loop amplifier has a right-half-plane pole there (see Results). On the 100 µs ramp the startup row's figure, counted from VDD reaching 2.7 V, reads 18 µs at tt and 20 µs at ff_hot, because the bias follows VDD until the ramp ends; the row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 1.12 µs. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the GBW ratio at most 1.276 (ss_cold with bcs passives), the GBW at least 2.61 MHz and the phase margin at least 63.2 deg.
 
-`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. It has not been run with the full counts yet, so `doc/mismatch.txt` does not exist yet.
-
-`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. CI runs it after the layout is built.
+`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt, both on the schematic, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. Its last run, 200 and 20 samples, gives an offset sigma of 0.73, 0.66, 0.66 and 0.84 mV at the four taps and GBW ratios from 1.230 to 1.281 over the open-loop samples, with no sample outside its rows.
 
 ## Documents
 
