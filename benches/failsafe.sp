@@ -32,6 +32,10 @@ vdiff diff_src 0 pwl(0 0.1 10u 0.1 10.1u -0.1 15u -0.1 15.1u 0.1 20u 0.1 20.1u -
 + 60u 0.1 60.1u -0.1 65u -0.1)
 gsense cm_src inp diff_src 0 1
 
+* a 1 Tohm shunt on every node carries the solver through the shifters' clear at tt and ss_cold, where gear
+* stops with 'timestep too small' at VBP; with it the waveforms match a trapezoidal run within 2 mV
+.options rshunt=1e12
+
 .save v(vdd) v(out) v(inp) v(inn) v(diff_src) v(xdut.sh_on) v(xdut.sh_onb) v(xdut.tie_on) v(xdut.tie_onb)
 + v(xdut.ladder) v(xdut.ladderb) v(xdut.sel0) v(xdut.selb0) v(xdut.sel1) v(xdut.selb1)
 + v(xdut.sel2) v(xdut.selb2) v(xdut.sel3) v(xdut.selb3)

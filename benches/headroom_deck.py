@@ -16,6 +16,9 @@ DEVICES = [
     ("mn10", "nmos", "48u", "1u", 12, "xamp.gn", "vcn", "xamp.pp", "0"),
     ("mn11", "nmos", "192u", "4u", 24, "xamp.pm", "xamp.xsumming.y1", "xamp.xsumming.sm1", "0"),
     ("mn12", "nmos", "192u", "4u", 24, "xamp.pp", "xamp.xsumming.y1", "xamp.xsumming.sm2", "0"),
+    ("mpa", "pmos", "16u", "1u", 4, "xamp.gn", "xamp.xsumming.vabp", "xamp.gp", "vdd"),
+    ("mna", "nmos", "8u", "1u", 4, "xamp.xsumming.xa", "xamp.xsumming.vabn", "xamp.gn", "0"),
+    ("mnac", "nmos", "8u", "1u", 4, "xamp.gp", "xamp.xsumming.vabnc", "xamp.xsumming.xa", "0"),
     ("mpo", "pmos", "120u", "0.5u", 24, "out", "xamp.gp", "vdd", "vdd"),
     ("mno", "nmos", "40u", "0.5u", 8, "out", "xamp.gn", "0", "0"),
 ]

@@ -20,6 +20,10 @@ rshunt inp inn 0.1
 * a 1 Tohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
 .options rshunt=1e12
 
+* source stepping alone finds each operating point in about 220 iterations; direct Newton never converges
+* here and dynamic gmin stepping takes about 550
+.options noopiter gminsteps=0
+
 * only the nodes the figures need, since every sweep keeps its plot and an extracted core has thousands of nodes
 .save v(out) v(ap) v(am) v(ref) v(vdd)
 

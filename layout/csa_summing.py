@@ -18,7 +18,8 @@ POWER_SPINE = 1.2
 
 # Metal3 spines in one channel on the left, nearest first, ports named as in the schematic
 CHANNEL = ["VSS", "VDD", "VBN", "VBP", "VCN", "VCP", "NP", "NM", "PP", "PM", "GP", "GN",
-           "VBS", "FM", "FP", "X1", "Y1", "SM1", "SM2", "VABP", "VABN", "VAFN", "AP2", "AN2", "AF2", "AF3"]
+           "VBS", "FM", "FP", "X1", "Y1", "SM1", "SM2", "VABP", "VABN", "VAFN", "AP2", "AN2", "AF2", "AF3",
+           "VABNC", "AC2", "AC3", "XA", "XF"]
 PORTS = ["NP", "NM", "PP", "PM", "VBP", "VBN", "VCP", "VCN", "GP", "GN", "VDD", "VSS"]
 spines = {}
 x = -2.0
@@ -157,7 +158,10 @@ n_bias = [dummy("nmosHV", 4, 4),
           mos("nmosHV", 1.2, 0.5, 1, "AN2", "AN2", "VSS"),    # MBN2
           mos("nmosHV", 2, 1, 2, "VAFN", "VAFN", "AF2"),      # MBF3
           mos("nmosHV", 8, 4, 4, "AF2", "AF2", "AF3"),        # MBF2
-          dummy("nmosHV", 8, 4)]
+          mos("nmosHV", 2, 1, 2, "VABNC", "VABNC", "AC2"),    # MBN4
+          mos("nmosHV", 2, 1, 2, "AC2", "AC2", "AC3"),        # MBN6
+          mos("nmosHV", 1.2, 0.5, 1, "AC3", "AC3", "VSS"),    # MBN7
+          dummy("nmosHV", 1.2, 0.5)]
 
 # mirror MN11 (A) and MN12 (B), twelve two-finger units each, common centroid over four rows
 mirror_a = mos("nmosHV", 8, 4, 2, "PM", "Y1", "SM1")
@@ -165,13 +169,15 @@ mirror_b = mos("nmosHV", 8, 4, 2, "PP", "Y1", "SM2")
 mirror_dummy = dummy("nmosHV", 8, 4)
 mirror = [pair_row(pattern, mirror_a, mirror_b, mirror_dummy) for pattern in ("ABBAAB", "BAABBA") * 2]
 
-# n cascodes MN9 (A) and MN10 (B) interdigitated, then MNF beside MNA
+# n cascodes MN9 (A) and MN10 (B) interdigitated, then MNF and MNA between their cascodes MNFC and MNAC
 cascode_a = mos("nmosHV", 4, 1, 2, "Y1", "VCN", "PM")
 cascode_b = mos("nmosHV", 4, 1, 2, "GN", "VCN", "PP")
 n_cascode = (pair_row("ABBA" * 3, cascode_a, cascode_b, dummy("nmosHV", 4, 1))
              + [dummy("nmosHV", 2, 1),
-                mos("nmosHV", 2, 1, 4, "X1", "VAFN", "Y1"),   # MNF
-                mos("nmosHV", 2, 1, 4, "GP", "VABN", "GN"),   # MNA
+                mos("nmosHV", 2, 1, 4, "X1", "VABNC", "XF"),  # MNFC
+                mos("nmosHV", 2, 1, 4, "XF", "VAFN", "Y1"),   # MNF
+                mos("nmosHV", 2, 1, 4, "XA", "VABN", "GN"),   # MNA
+                mos("nmosHV", 2, 1, 4, "GP", "VABNC", "XA"),  # MNAC
                 dummy("nmosHV", 2, 1)])
 
 n_rows, n_right, n_top = block("ptap1", [n_bias] + mirror + [n_cascode], 0.0)
@@ -243,6 +249,7 @@ p_bias = [dummy("pmosHV", 3.6, 0.5),
           mos("pmosHV", 4, 1, 2, "VABP", "VABP", "AP2"),      # MBP3
           mos("pmosHV", 4, 4, 4, "VABN", "VBP", "VDD"),       # MBN1
           mos("pmosHV", 4, 4, 4, "VAFN", "VBP", "VDD"),       # MBF1
+          mos("pmosHV", 4, 4, 4, "VABNC", "VBP", "VDD"),      # MBN5
           dummy("pmosHV", 4, 4)]
 
 # one VDD well over every p row and its ties, 3 um above the last substrate tie

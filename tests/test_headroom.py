@@ -9,7 +9,7 @@ from raw_writer import write_raw
 from test_post import fails, figures, run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DEVICES = headroom.PAIRS + headroom.FOLD + headroom.OUTPUT
+DEVICES = headroom.PAIRS + headroom.FOLD + headroom.CONTROL + headroom.OUTPUT
 
 
 def operating_point(path, margins_mv, currents_ua=None, vdsat=0.15, drop=None):
@@ -42,6 +42,16 @@ def test_headroom_takes_the_smallest_margin_at_either_end(low, high, pair, fold,
     assert values["pair_mv"] == pytest.approx(pair)
     assert values["fold_mv"] == pytest.approx(fold)
     assert values["margin_mv"] == pytest.approx(min(pair, fold))
+
+
+@pytest.mark.parametrize("low, high", [
+    ({"mnac": 70.0, "mpa": 300.0}, {"mna": 150.0}),
+    ({"mna": 150.0}, {"mnac": 70.0, "mpa": 300.0}),
+])
+def test_headroom_control_margin_is_its_own_figure(low, high, tmp_path):
+    values = figures("headroom", headroom.headroom, case(tmp_path, low, high))
+    assert values["control_mv"] == pytest.approx(70.0)
+    assert values["margin_mv"] == pytest.approx(500.0)
 
 
 def test_headroom_negative_margin_stays_negative(tmp_path):

@@ -79,7 +79,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l42 sig_type=std_logic lab=VABP}
 C {lab_pin.sym} 20 430 0 1 {name=l43 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 20 400 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNF l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l45 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 20 570 0 1 {name=l45 sig_type=std_logic lab=XF}
 C {lab_pin.sym} -20 600 0 0 {name=l46 sig_type=std_logic lab=VAFN}
 C {lab_pin.sym} 20 630 0 1 {name=l47 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 20 600 0 1 {name=l48 sig_type=std_logic lab=VSS}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 280 400 0 0 {name=l50 sig_type=std_logic lab=VABP}
 C {lab_pin.sym} 320 430 0 1 {name=l51 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 320 400 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=MNA l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l53 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 320 570 0 1 {name=l53 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 280 600 0 0 {name=l54 sig_type=std_logic lab=VABN}
 C {lab_pin.sym} 320 630 0 1 {name=l55 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 320 600 0 1 {name=l56 sig_type=std_logic lab=VSS}
@@ -189,3 +189,35 @@ C {lab_pin.sym} 1620 630 0 1 {name=l209 sig_type=std_logic lab=BF5}
 C {sg13g2_pr/rppd.sym} 1720 600 0 0 {name=RBF6 w=2u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 570 0 1 {name=l210 sig_type=std_logic lab=BF5}
 C {lab_pin.sym} 1720 630 0 1 {name=l211 sig_type=std_logic lab=VSS}
+T {cascodes hold the n control and its replica near one vgs of vds: at 3.6 V the bare device's impact ionisation gave the miller nodes a negative conductance} 40 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MNFC l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l300 sig_type=std_logic lab=X1}
+C {lab_pin.sym} -20 500 0 0 {name=l301 sig_type=std_logic lab=VABNC}
+C {lab_pin.sym} 20 530 0 1 {name=l302 sig_type=std_logic lab=XF}
+C {lab_pin.sym} 20 500 0 1 {name=l303 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MNAC l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l304 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 280 500 0 0 {name=l305 sig_type=std_logic lab=VABNC}
+C {lab_pin.sym} 320 530 0 1 {name=l306 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 320 500 0 1 {name=l307 sig_type=std_logic lab=VSS}
+T {vabnc stack: vabn's copy plus one unit; its source may leave saturation at 2.7 V while vabn stays put} 1860 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=MBN5 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 1 {name=l308 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1880 0 0 0 {name=l309 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1920 30 0 1 {name=l310 sig_type=std_logic lab=VABNC}
+C {lab_pin.sym} 1920 0 0 1 {name=l311 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 200 0 0 {name=MBN4 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 170 0 1 {name=l312 sig_type=std_logic lab=VABNC}
+C {lab_pin.sym} 1880 200 0 0 {name=l313 sig_type=std_logic lab=VABNC}
+C {lab_pin.sym} 1920 230 0 1 {name=l314 sig_type=std_logic lab=AC2}
+C {lab_pin.sym} 1920 200 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 400 0 0 {name=MBN6 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 370 0 1 {name=l316 sig_type=std_logic lab=AC2}
+C {lab_pin.sym} 1880 400 0 0 {name=l317 sig_type=std_logic lab=AC2}
+C {lab_pin.sym} 1920 430 0 1 {name=l318 sig_type=std_logic lab=AC3}
+C {lab_pin.sym} 1920 400 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 600 0 0 {name=MBN7 l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 570 0 1 {name=l320 sig_type=std_logic lab=AC3}
+C {lab_pin.sym} 1880 600 0 0 {name=l321 sig_type=std_logic lab=AC3}
+C {lab_pin.sym} 1920 630 0 1 {name=l322 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 600 0 1 {name=l323 sig_type=std_logic lab=VSS}

@@ -11,6 +11,8 @@ ENDS = {"low": "headroom_1.raw", "high": "headroom_2.raw"}
 
 PAIRS = ("mp1", "mp2", "mn1", "mn2")
 FOLD = ("mp7", "mp8", "mp9", "mp10", "mn9", "mn10", "mn11", "mn12")
+# the class-ab control and the cascode that keeps impact ionisation out of it
+CONTROL = ("mpa", "mna", "mnac")
 OUTPUT = ("mpo", "mno")
 
 # a saturation voltage outside this range is a failed reading, not a device
@@ -32,8 +34,8 @@ def headroom(folder):
     margins = {}
     currents = {}
     for end, name in ENDS.items():
-        table = readings(os.path.join(folder, name), PAIRS + FOLD + OUTPUT)
-        for device in PAIRS + FOLD:
+        table = readings(os.path.join(folder, name), PAIRS + FOLD + CONTROL + OUTPUT)
+        for device in PAIRS + FOLD + CONTROL:
             vds, vdsat, _ = table[device]
             margins[end, device] = vds - vdsat
         for device in OUTPUT:
@@ -41,6 +43,7 @@ def headroom(folder):
 
     pair = min(margins[end, device] for end in ENDS for device in PAIRS)
     fold = min(margins[end, device] for end in ENDS for device in FOLD)
+    control = min(margins[end, device] for end in ENDS for device in CONTROL)
     quiescent = [min(currents[end, device] for device in OUTPUT) for end in ENDS]
     largest = [max(currents[end, device] for device in OUTPUT) for end in ENDS]
     if min(quiescent) <= 0:
@@ -49,6 +52,7 @@ def headroom(folder):
         ("margin_mv", 1e3 * min(pair, fold)),
         ("pair_mv", 1e3 * pair),
         ("fold_mv", 1e3 * fold),
+        ("control_mv", 1e3 * control),
         ("iq_min_ua", 1e6 * float(np.min(quiescent))),
         ("iq_max_ua", 1e6 * float(np.max(largest))),
     ]
