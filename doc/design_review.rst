@@ -138,3 +138,8 @@ The schematic was read after its first runs at four corners, with operating poin
      - minor
      - The pull-up is 60 um long, a third of the smallest unit current. The Zener is left as it is: its diode is in weak inversion and keeps conducting a small share near either rail when hot, which the GBW ratio includes.
      - Run. A bias-only run at ff, −40 °C, 3.6 V, wcs resistors: the release device can sink 2.8 times the pull-up's current, and SU sits at 26 mV. The Zener's share is measured by the operating point at ff_hot (1.2 uA of 17.4 uA).
+   * - 6
+     - The crossing runs at 3.6 V and 27 °C or below (ff at −40 °C, tt, and ff_hot with wcs resistors) found the follower's loop gain at −180 deg at its lowest frequency: the open-loop amplifier has a right-half-plane pole near 30 Hz. The class-AB control's NMOS stands at 2.3 V of VDS, and its impact-ionisation current gives the Miller nodes a negative conductance of about 0.9 nS.
+     - serious
+     - The n control MNA and its replica MNF stand under cascodes MNAC and MNFC, gated from VABNC, a stack of its own one unit above a copy of VABN, so MNA keeps about one VGS of VDS. At 2.7 V only the cascodes' gate sags, and the output current keeps its bias.
+     - Run. make crossings on the extracted core: at every 3.6 V crossing the stability bench reads at least 76.4, 66.6 and 64.2 deg (ff at −40 °C), and the lowest open-loop gain is 120.2 dB there. New row control_headroom (at least 50 mV) on the class-AB pair and the cascode: 190 mV at ss_cold, 177 mV at worst over the crossings.

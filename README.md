@@ -63,7 +63,7 @@ The project adds rows of its own for the headroom and quiescent current of the a
 | row or check | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
 | drc | no violation | none in either cell | | layout | |
-| lvs | match | 8 devices and 10 ports of csa_gm, 35 devices and 12 ports of csa_summing | | layout | |
+| lvs | match | 8 devices and 10 ports of csa_gm, 41 devices and 12 ports of csa_summing | | layout | |
 | gm_ratio | ≤ 1.26 | 1.240 (1.218 at best) | tt | extracted csa_gm | gmsweep |
 | fold_headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted csa_summing | headroom |
 
@@ -71,7 +71,7 @@ Six planted faults, each a patch in `tests/cases/faults/`, are caught by the sam
 
 Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet (the test sequencer, the Python model, the OpenROAD flow and their planted faults), is listed in `signoff/pending`, which CI prints.
 
-The open item of this design is the supply's upper end. At 3.6 V and 27 °C or below, the class-AB control's NMOS stands at 2.3 V of VDS, and its impact-ionisation current gives the Miller nodes a small negative conductance, so the open-loop amplifier has a right-half-plane pole near 30 Hz. The closed loop stays stable, but the stability bench refuses the loop gain there. It shows only at crossings outside the four corners (see `doc/crossings.txt` and the failure notes), and it stands in `signoff/pending`.
+At 3.6 V the class-AB control's NMOS would stand at 2.3 V of VDS, where its impact-ionisation current gave the Miller nodes a negative conductance and the open-loop amplifier a right-half-plane pole near 30 Hz at 27 °C and below. That device and its replica are therefore cascoded from a bias stack of their own (see the failure notes and the third design review), and the crossing runs at 3.6 V read a phase margin of at least 64.2°.
 
 ## Use
 
@@ -99,7 +99,7 @@ Two commands, from a clone on a machine with the tools below:
 |---|---|---|
 | csa_bias | xschem | beta multiplier (K = 4, weak inversion, rppd), start-up released by a copy of the core current, VBP, VBN, VCN from an MN10 replica on half a p-pair replica, VCP from a PTAT drop |
 | csa_gm | xschem, layout | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
-| csa_summing | xschem, layout | folded cascode with cascoded mirrors, n-pair loads mirrored into the bottom fold, degenerated mirror, floating class-AB control with its replica |
+| csa_summing | xschem, layout | folded cascode with cascoded mirrors, n-pair loads mirrored into the bottom fold, degenerated mirror, floating class-AB control with its replica, the n side of both cascoded |
 | csa_output | xschem | class-AB output, Miller cap_cmim with zero-nulling rppd |
 | csa_network | xschem | rppd difference network from one 5 kohm unit, always-on gates in R2 |
 | csa_ladder | xschem | 32 rppd units of 1 kohm between hv enable switches, taps at 1, 11, 21 and 31 units |
@@ -126,16 +126,16 @@ The core, csa_gm and csa_summing, is drawn by one KLayout script a cell (`layout
 
 In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
 
-In csa_summing the top sources MP7/MP8 are common-centroid over six rows, with their bias diode taking one unit in the middle of each. The mirror MN11/MN12 is common-centroid over four rows, with its degeneration resistors RS1/RS2 beside it between shorted dummies, and the replica's six series units beside those. The n-pair loads MD1 to MD4 are interdigitated and mirrored about the row's centre, the cascodes are interdigitated pairs, and the floating source sits beside the class-AB control it copies. PMOS rows share one VDD well with ntap1 strips, ptap1 strips run between the NMOS rows, and every net is strapped on Metal2 to a Metal3 spine in a channel on the left, where the ports are labelled.
+In csa_summing the top sources MP7/MP8 are common-centroid over six rows, with their bias diode taking one unit in the middle of each. The mirror MN11/MN12 is common-centroid over four rows, with its degeneration resistors RS1/RS2 beside it between shorted dummies, and the replica's six series units beside those. The n-pair loads MD1 to MD4 are interdigitated and mirrored about the row's centre, the cascodes are interdigitated pairs, and the floating source sits beside the class-AB control it copies, each n device between it and its cascode. PMOS rows share one VDD well with ntap1 strips, ptap1 strips run between the NMOS rows, and every net is strapped on Metal2 to a Metal3 spine in a channel on the left, where the ports are labelled.
 
 | cell | area | wiring capacitance | figure |
 |---|---|---|---|
 | csa_gm | 18 431 µm² | 1069 fF | ![csa_gm](doc/layout_csa_gm.png) |
-| csa_summing | 26 475 µm² | 1761 fF | ![csa_summing](doc/layout_csa_summing.png) |
+| csa_summing | 29 184 µm² | 1966 fF | ![csa_summing](doc/layout_csa_summing.png) |
 
-The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs both cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates both extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
+The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs both cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates both extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
 
-`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm and 11.2 µm in csa_summing, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm.
+`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm and 13.9 µm in csa_summing, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm.
 
 ## Benches
 
@@ -145,7 +145,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 |---|---|---|---|
 | openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 400 s |
 | stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | 24 s |
-| headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, iq_min_ua, iq_max_ua | 33 s |
+| headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror, class-AB control and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, control_mv, iq_min_ua, iq_max_ua | 33 s |
 | offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 87 s a sample |
 | startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current | settle_us, settle_after_ramp_us, leak_pct | 134 s |
 | supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | 67 s |
@@ -157,9 +157,9 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
 
-`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 841 figures to their rows with 5 missed or failed. At 3.6 V and 27 °C or below (ff at −40 °C, tt, and ff_hot with wcs resistors) the stability post refuses the loop gain, whose phase starts at −180 deg, because the open-loop amplifier has a right-half-plane pole there (see Results). On the 100 µs ramp the startup row's figure, counted from VDD reaching 2.7 V, reads 18 µs at tt and 20 µs at ff_hot, because the bias follows VDD until the ramp ends; the row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 1.12 µs. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the GBW ratio at most 1.276 (ss_cold with bcs passives), the GBW at least 2.61 MHz and the phase margin at least 63.2 deg.
+`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 884 figures to their rows with 2 missed, both on the 100 µs ramp: the startup row's figure, counted from VDD reaching 2.7 V, reads 18.2 µs at tt and 18.6 µs at ff_hot, because the bias follows VDD until the ramp ends. That row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 2.0 µs over every crossing. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the class-AB control's at least 177 mV (ss_cold with bcs passives), the GBW ratio at most 1.272 (ss_cold with bcs passives), the GBW at least 2.60 MHz (ff_hot with wcs passives) and the phase margin at least 62.8° (ss_cold with bcs passives). At 3.6 V the lowest phase margin is 64.2° (ff at −40 °C).
 
-`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt, both on the schematic, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. Its last run, 200 and 20 samples, gives an offset sigma of 0.73, 0.66, 0.66 and 0.84 mV at the four taps and GBW ratios from 1.230 to 1.281 over the open-loop samples, with no sample outside its rows.
+`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt, both on the schematic, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. Its last run, 200 and 20 samples, gives an offset sigma of 0.72, 0.66, 0.66 and 0.83 mV at the four taps and GBW ratios from 1.229 to 1.281 over the open-loop samples, with no sample outside its rows.
 
 ## Documents
 
