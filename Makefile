@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist layout layout-png test signoff typical gm-sweep kit-rules crossings mismatch clean
+.PHONY: all deps netlist layout layout-png test signoff typical logic gm-sweep kit-rules crossings mismatch clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
@@ -60,6 +60,17 @@ typical: deps netlist layout
 
 benches/function.sp: benches/function_deck.py
 	$(PYTHON) $< > $@
+
+# the sequencer's self-checking bench in Icarus, compiled afresh into the run's folder under signoff
+LOGIC_FOLDER := $(or $(SIGNOFF_DIR),build/logic)
+LOGIC_SOURCES := rtl/csa_sequencer.sv benches/csa_sequencer_tb.sv
+
+logic:
+	@mkdir -p $(LOGIC_FOLDER)
+	iverilog -g2012 -Wall -o $(LOGIC_FOLDER)/csa_sequencer_tb.vvp $(LOGIC_SOURCES)
+	vvp -n $(LOGIC_FOLDER)/csa_sequencer_tb.vvp > $(LOGIC_FOLDER)/logic.log || { cat $(LOGIC_FOLDER)/logic.log; exit 1; }
+	@cat $(LOGIC_FOLDER)/logic.log
+	@grep -Eq '^failures = [0-9]+$$' $(LOGIC_FOLDER)/logic.log || { echo "logic: the bench printed no failure count" >&2; exit 1; }
 
 clean:
 	rm -rf build
