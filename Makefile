@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist layout layout-png test signoff typical logic gm-sweep kit-rules crossings mismatch clean
+.PHONY: all deps netlist layout layout-png test signoff typical logic flow gm-sweep kit-rules crossings mismatch clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
@@ -71,6 +71,14 @@ logic:
 	vvp -n $(LOGIC_FOLDER)/csa_sequencer_tb.vvp > $(LOGIC_FOLDER)/logic.log || { cat $(LOGIC_FOLDER)/logic.log; exit 1; }
 	@cat $(LOGIC_FOLDER)/logic.log
 	@grep -Eq '^failures = [0-9]+$$' $(LOGIC_FOLDER)/logic.log || { echo "logic: the bench printed no failure count" >&2; exit 1; }
+
+# the sequencer through the stock OpenROAD flow into build/flow, then its slack and violations
+FLOW_LOGS := build/flow/logs/ihp-sg13g2/csa_sequencer/base
+FLOW_REPORTS := build/flow/reports/ihp-sg13g2/csa_sequencer/base
+
+flow:
+	flow/run.sh
+	$(PYTHON) -m csa.post.flow $(FLOW_LOGS) $(FLOW_REPORTS)
 
 clean:
 	rm -rf build

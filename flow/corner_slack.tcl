@@ -1,0 +1,12 @@
+# worst setup and hold slack at each corner, in the final report's session with its extraction
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    set paths [find_timing_paths -path_delay $delay -scenes $corner -sort_by_slack]
+    if { [llength $paths] == 0 } {
+      error "no $check path at the $corner corner"
+    }
+    puts $report "$corner $check [sta::format_time [[lindex $paths 0] slack] 4]"
+  }
+}
+close $report
