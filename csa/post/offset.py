@@ -1,4 +1,5 @@
 import os
+from typing import NamedTuple
 
 import numpy as np
 
@@ -35,24 +36,55 @@ def expected_test_node(supply, reference, units):
     return reference + (open_circuit - reference) * LOAD / (LOAD + source)
 
 
+class TestLines(NamedTuple):
+    time: np.ndarray
+    supply: np.ndarray
+    reference: np.ndarray
+    output: np.ndarray
+    test: np.ndarray
+    shunt_on: np.ndarray
+    tie_on: np.ndarray
+    selects: list
+
+
+def test_lines(plot):
+    """The amplifier's supply, REF, OUT and test node, and its gate lines, from a transient plot."""
+    return TestLines(plot.real_vector("time"), report.along(plot, "vdd"), report.along(plot, "ref"),
+                     report.along(plot, "out"), report.along(plot, "xdut.test"),
+                     report.along(plot, "xdut.sh_on"), report.along(plot, "xdut.tie_on"),
+                     [report.along(plot, f"xdut.sel{index}") for index in range(len(TAP_UNITS))])
+
+
+def selected_alone(lines, index, start, end):
+    """Whether tap index alone is selected from start to end, with the tie gates on and the shunt gates off."""
+    inside = (lines.time >= start) & (lines.time <= end)
+    high = 0.9 * lines.supply[inside]
+    low = 0.1 * lines.supply[inside]
+    others = [select for other, select in enumerate(lines.selects) if other != index]
+    return not (np.any(lines.selects[index][inside] < high) or np.any(lines.tie_on[inside] < high)
+                or np.any(lines.shunt_on[inside] > low) or any(np.any(select[inside] > low) for select in others))
+
+
+def strobe_reading(lines, index, start, end):
+    """Offset read as (OUT - REF)/11 from start to end, and the test node's distance from the loaded
+    value of tap index, both in mV."""
+    mean = {name: measure.window_mean(lines.time, signal, start, end)
+            for name, signal in (("output", lines.output - lines.reference), ("test", lines.test),
+                                 ("reference", lines.reference), ("supply", lines.supply))}
+    node = mean["test"] - expected_test_node(mean["supply"], mean["reference"], TAP_UNITS[index])
+    return mean["output"] / NOISE_GAIN * 1e3, node * 1e3
+
+
 def offset(folder):
     path = os.path.join(folder, "offset.raw")
-    plot = rawfile.read_one(path, "Transient")
-    time = plot.real_vector("time")
-    supply = report.along(plot, "vdd")
-    reference = report.along(plot, "ref")
-    output = report.along(plot, "out")
-    test = report.along(plot, "xdut.test")
-    shunt_on = report.along(plot, "xdut.sh_on")
-    tie_on = report.along(plot, "xdut.tie_on")
-    selects = [report.along(plot, f"xdut.sel{index}") for index in range(len(TAP_UNITS))]
+    lines = test_lines(rawfile.read_one(path, "Transient"))
 
     figures = []
     nodes = []
     try:
-        for index, units in enumerate(TAP_UNITS):
+        for index, select in enumerate(lines.selects):
             tap = index + 1
-            intervals = measure.positive_intervals(time, selects[index] - supply / 2, START)
+            intervals = measure.positive_intervals(lines.time, select - lines.supply / 2, START)
             if len(intervals) != 1:
                 raise measure.MeasurementError(f"tap {tap} is selected {len(intervals)} times, once is expected")
             selected_from, selected_to = intervals[0]
@@ -61,22 +93,12 @@ def offset(folder):
                     f"tap {tap} is selected for {(selected_to - selected_from) * 1e6:.4g} us, "
                     f"less than {(SETTLE + STROBE) * 1e6:g} us of settling and strobe")
             strobe = (selected_to - EDGE_SKEW - STROBE, selected_to - EDGE_SKEW)
-            inside = (time >= strobe[0]) & (time <= strobe[1])
-
-            # the strobe counts only with its own tap and the tie gates on, the shunt gates off
-            high = 0.9 * supply[inside]
-            low = 0.1 * supply[inside]
-            others = [select for other, select in enumerate(selects) if other != index]
-            if (np.any(selects[index][inside] < high) or np.any(tie_on[inside] < high)
-                    or np.any(shunt_on[inside] > low) or any(np.any(select[inside] > low) for select in others)):
+            if not selected_alone(lines, index, *strobe):
                 raise measure.MeasurementError(f"tap {tap} is not selected alone during its strobe")
 
-            mean = {name: measure.window_mean(time, signal, *strobe)
-                    for name, signal in (("output", output - reference), ("test", test),
-                                         ("reference", reference), ("supply", supply))}
-            node = mean["test"] - expected_test_node(mean["supply"], mean["reference"], units)
-            figures.append((f"tap{tap}_mv", mean["output"] / NOISE_GAIN * 1e3))
-            nodes.append((f"node{tap}_mv", node * 1e3))
+            reading, node = strobe_reading(lines, index, *strobe)
+            figures.append((f"tap{tap}_mv", reading))
+            nodes.append((f"node{tap}_mv", node))
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"{path}: {error}") from None
 

@@ -1,0 +1,61 @@
+import os
+
+import numpy as np
+
+from csa import measure, rawfile
+from csa.post import report
+from csa.post.offset import EDGE_SKEW, START, selected_alone, strobe_reading, test_lines
+
+# The settled offset is the reading over the last microsecond of the tap's window, which ends with
+# the strobe. An output still slewing from the rail or from the last tap reads differently there.
+SETTLED = 1e-6
+
+
+def sequence(folder):
+    path = os.path.join(folder, "sequence.raw")
+    plot = rawfile.read_one(path, "Transient")
+    lines = test_lines(plot)
+    logic_supply = report.along(plot, "vddd")
+    strobe = report.along(plot, "strobe")
+
+    figures = []
+    nodes = {}
+    errors = {}
+    taps = set()
+    try:
+        pulses = measure.positive_intervals(lines.time, strobe - logic_supply / 2, START)
+        if not pulses:
+            raise measure.MeasurementError("STROBE never rises")
+
+        opened = measure.positive_intervals(lines.time, lines.supply / 2 - lines.shunt_on, START)
+        if not opened:
+            raise measure.MeasurementError("the shunt gates never open")
+        at_open = np.interp(opened[0][0], lines.time, lines.output)
+        supply_at_open = np.interp(opened[0][0], lines.time, lines.supply)
+        figures.append(("rail_mv", 1e3 * min(at_open, supply_at_open - at_open)))
+
+        for number, (rise, fall) in enumerate(pulses, start=1):
+            start, end = rise + EDGE_SKEW, fall - EDGE_SKEW
+            if end - start < 2 * SETTLED:
+                raise measure.MeasurementError(f"strobe {number} lasts {(fall - rise) * 1e6:.4g} us")
+            chosen = [index for index in range(len(lines.selects)) if selected_alone(lines, index, start, end)]
+            if len(chosen) != 1:
+                raise measure.MeasurementError(f"strobe {number} does not come with one tap selected alone")
+            index = chosen[0]
+            taps.add(index)
+
+            reading, node = strobe_reading(lines, index, start, end)
+            settled, _ = strobe_reading(lines, index, end - SETTLED, end)
+            figures.append((f"reading{number}_mv", reading))
+            nodes[number] = node
+            errors[number] = reading - settled
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+
+    return [("strobes", len(pulses)), ("taps", len(taps))] + figures + [
+        ("node_error_mv", abs(measure.worst_entry(nodes)[1])),
+        ("reading_error_mv", abs(measure.worst_entry(errors)[1]))]
+
+
+if __name__ == "__main__":
+    report.run("sequence", sequence)
