@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
 .PHONY: all deps netlist layout layout-png test signoff typical gm-sweep kit-rules crossings mismatch clean
 
-BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
+BENCHES := openloop stability offset startup supply noise function tgate failsafe abort sequence
 
 all: netlist
 
