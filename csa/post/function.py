@@ -10,7 +10,8 @@ SETTLED_FRACTION = 0.25
 SHORTEST_PLATEAU = 0.005
 
 
-def function(folder):
+def common_mode_gains(folder):
+    """Gain and gain error at each shunt common mode of the run's function.raw."""
     path = os.path.join(folder, "function.raw")
     plot = rawfile.read_one(path, "Transient")
     if len(plot) < 2:
@@ -25,7 +26,11 @@ def function(folder):
             shortest=SHORTEST_PLATEAU * (time[-1] - time[0]))
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"{path}: {error}") from None
+    return results
 
+
+def function(folder):
+    results = common_mode_gains(folder)
     worst_common_mode, worst_error = measure.worst_entry({result.common_mode: result.error_pct for result in results})
     return [
         ("gain_error_pct", abs(worst_error)),
