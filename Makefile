@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist layout layout-png test signoff typical gm-sweep kit-rules crossings mismatch clean
+.PHONY: all deps netlist layout layout-png test signoff typical gm-sweep kit-rules crossings mismatch plots clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
@@ -109,3 +109,20 @@ mismatch: deps netlist layout
 	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch" --schematic \
 	  --offset $(MISMATCH_FOLDER)/offset $(OFFSET_SAMPLES) \
 	  --openloop $(MISMATCH_FOLDER)/openloop $(OPENLOOP_SAMPLES) $(MISMATCH_TABLE)
+
+# datasheet figures in doc/plots, drawn by csa/plots.py from fresh runs of the benches at four corners and
+# from the samples that make mismatch left, which this target does not rerun. A missed row still leaves its
+# raw files, so the exit status of signoff sim is ignored and csa/plots.py fails on any file missing.
+PLOT_CORNERS := tt ss_cold ss_hot ff_hot
+PLOT_BENCHES := openloop stability function startup noise_spectrum
+PLOT_JOBS ?= 2
+PLOTS_FOLDER := build/plots
+PLOT_OFFSET ?= $(MISMATCH_FOLDER)/offset
+
+plots: deps netlist layout layout-png
+	@test -d $(PLOT_OFFSET)/spec/offset || \
+	  { echo "plots: $(PLOT_OFFSET) holds no offset samples; run make mismatch first" >&2; exit 1; }
+	-signoff sim benches/plots.toml $(PLOT_BENCHES) -j $(PLOT_JOBS) \
+	  --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) --out $(PLOTS_FOLDER)
+	$(PYTHON) -m csa.plots --config benches/plots.toml --runs $(PLOTS_FOLDER) \
+	  --offset $(PLOT_OFFSET) --samples $(OFFSET_SAMPLES) doc/plots

@@ -91,7 +91,7 @@ Two commands, from a clone on a machine with the tools below:
 | KLayout 0.30 | draws csa_gm and csa_summing from the kit's PCells (`make layout`) and renders their figures (`make layout-png`) |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (sg13_hv MOS, rppd, cap_cmim, sg13g2_stdcell) |
-| Python 3.11 | numpy, scipy, pytest and the klayout module (for `layout/kit_rules.py`) from PyPI, pinned in `requirements.txt` |
+| Python 3.11 | numpy, scipy, pytest, matplotlib (for `csa/plots.py`) and the klayout module (for `layout/kit_rules.py`) from PyPI, pinned in `requirements.txt` |
 
 ## Cells
 
@@ -160,6 +160,8 @@ The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa
 `make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 841 figures to their rows with 5 missed or failed. At 3.6 V and 27 °C or below (ff at −40 °C, tt, and ff_hot with wcs resistors) the stability post refuses the loop gain, whose phase starts at −180 deg, because the open-loop amplifier has a right-half-plane pole there (see Results). On the 100 µs ramp the startup row's figure, counted from VDD reaching 2.7 V, reads 18 µs at tt and 20 µs at ff_hot, because the bias follows VDD until the ramp ends; the row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 1.12 µs. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the GBW ratio at most 1.276 (ss_cold with bcs passives), the GBW at least 2.61 MHz and the phase margin at least 63.2 deg.
 
 `make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt, both on the schematic, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. Its last run, 200 and 20 samples, gives an offset sigma of 0.73, 0.66, 0.66 and 0.84 mV at the four taps and GBW ratios from 1.230 to 1.281 over the open-loop samples, with no sample outside its rows.
+
+`make plots` draws the datasheet's figures into `doc/plots` with `csa/plots.py`. It runs the openloop, stability, function and startup benches and `benches/noise_spectrum.sp` (the noise bench's circuit, .noise from 10 Hz to 1 MHz, added by `benches/plots.toml`) afresh at tt, ss_cold, ss_hot and ff_hot on the netlists of `signoff/senseamp.toml`, and reads the offset samples that `make mismatch` left, without rerunning them; it stops if they are missing. The figures are GBW against common mode with 1.30 times the lowest GBW of each corner, the phase margins at the three common modes, the follower's loop gain at tt, the gain error against the shunt's common mode, the offset at each tap, the input-referred noise spectrum and the start-up waveforms, each with its limits from the rows and a title naming the netlists that were simulated. The layout figures come from `make layout-png`, which `make plots` runs first.
 
 ## Documents
 
