@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist layout layout-png test signoff typical logic flow gm-sweep kit-rules crossings mismatch plots clean
+.PHONY: all deps netlist layout layout-png test signoff typical logic flow gm-sweep kit-rules crossings mismatch plots characteristics clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort sequence
 
@@ -79,6 +79,13 @@ FLOW_REPORTS := build/flow/reports/ihp-sg13g2/csa_sequencer/base
 flow:
 	flow/run.sh
 	$(PYTHON) -m csa.post.flow $(FLOW_LOGS) $(FLOW_REPORTS)
+
+# the datasheet's tables from the last sign-off runs in build/signoff, named by RUN
+RUN ?= signoff run of signoff/senseamp.toml and signoff/core.toml in .ci/run
+
+characteristics: deps
+	$(PYTHON) -m csa.characteristics --config signoff/senseamp.toml --run "$(RUN)" \
+	  --core build/signoff/core/report.json doc/core.rst build/signoff/senseamp/spec/values.csv doc/characteristics.rst
 
 clean:
 	rm -rf build
