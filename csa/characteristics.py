@@ -75,7 +75,11 @@ def read_values(path):
 
 def spread(row, places):
     """Least, typical and greatest value of a row: over the four corners, or its one figure."""
-    at_corners = {place: value for place, (value, _) in places.items() if place in CORNERS}
+    at_corners = {}
+    for place, (value, _) in places.items():
+        corner, *settings = place.split()
+        if corner in CORNERS and all("=" in setting for setting in settings):
+            at_corners[corner] = value
     if len(at_corners) == len(CORNERS):
         return min(at_corners.values()), at_corners["tt"], max(at_corners.values())
     if len(places) == 1:

@@ -36,6 +36,13 @@ def test_one_figure_is_typical_only(tmp_path):
     assert characteristics.spread("offset_tap1", values["offset_tap1"]) == (None, 0.62, None)
 
 
+def test_corners_with_a_setting_count_as_corners(tmp_path):
+    records = [("startup_slow_ramp", f"{corner} ramp=100u", value, "us")
+               for corner, value in (("tt", 1.06), ("ss_cold", 1.14), ("ss_hot", 1.02), ("ff_hot", 0.0))]
+    values = characteristics.read_values(values_file(tmp_path, records))
+    assert characteristics.spread("startup_slow_ramp", values["startup_slow_ramp"]) == (0.0, 1.06, 1.14)
+
+
 def test_negative_slack_stays_negative(tmp_path):
     values = characteristics.read_values(values_file(tmp_path, [("hold_slack", "tt", -0.25, "ns")]))
     assert characteristics.spread("hold_slack", values["hold_slack"])[1] == -0.25
