@@ -6,6 +6,8 @@ A rail-to-rail current-sense amplifier, hard IP for a power-management chip on I
 
 from a 2.7 V to 3.6 V supply over −40 °C to 125 °C. The input stage is a weak-inversion constant-gm stage: complementary sg13_hv pairs share their tails through a diode-connected PMOS/NMOS Zener, which takes the spare current at mid-range and hands it to the surviving pair near either rail. The unity-gain bandwidth therefore stays within 30 % from rail to rail. The rest is plain: a beta-multiplier bias with start-up, a folded-cascode summing stage with cascoded mirrors, a class-AB output stage with Miller compensation into 10 pF and an rppd difference network for the gain of 10. The n pair's currents reach the summing stage's bottom fold through PMOS mirrors, so both summing branches, and with them the class-AB control, carry the same 12 µA at any common mode. A test mode ties both inputs to one of four ladder taps, so the offset can be read as the pairs hand over.
 
+The datasheet, `doc/datasheet.rst`, is the reference for integrating the IP: its pins, electrical characteristics over the corners, typical curves, the test procedure and application notes.
+
 ```
         shunt gate        R1 10 kΩ              R2 100 kΩ
  INP ─────[TG]───── SP ───/\/\/───┬─────────────/\/\/────────── REF
@@ -29,28 +31,39 @@ Every figure below comes from the run of `signoff run -v signoff/senseamp.toml` 
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
-| dc_gain | ≥ 70 dB | 117.6 dB (122.5 at best) | ss_hot | extracted core | openloop |
-| gbw | ≥ 2 MHz | 2.43 MHz (3.70 at best) | ss_hot | extracted core | openloop |
-| gbw_ratio | ≤ 1.30 | 1.267 (1.188 at best) | ss_cold | extracted core | openloop |
-| gbw_ratio_stretch | ≤ 1.20 | 1.267, unmet at three corners | ss_cold | extracted core | openloop |
-| pm_low, pm_mid, pm_high | ≥ 55° | 78.4°, 67.6°, 71.4° | ff_hot, ff_hot, ss_cold | extracted core | stability |
-| offset_tap1 to offset_tap4 | σ ≤ 4 mV | 0.61, 0.55, 0.56, 0.73 mV | tt, 30 samples | extracted core | offset |
-| startup | ≤ 5 µs | 1.86 µs | ss_cold | extracted core | startup |
-| supply_current | ≤ 500 µA | 180 µA | tt | extracted core | supply |
+| dc_gain | ≥ 70 dB | 111.2 dB (121.7 at best) | ff_hot | extracted core | openloop |
+| gbw | ≥ 2 MHz | 2.42 MHz (3.69 at best) | ss_hot | extracted core | openloop |
+| gbw_ratio | ≤ 1.30 | 1.263 (1.190 at best) | ss_cold | extracted core | openloop |
+| gbw_ratio_stretch | ≤ 1.20 | 1.263, unmet at three corners | ss_cold | extracted core | openloop |
+| pm_low, pm_mid, pm_high | ≥ 55° | 77.9°, 67.1°, 70.8° | ff_hot, ff_hot, tt | extracted core | stability |
+| offset_tap1 to offset_tap4 | σ ≤ 4 mV | 0.62, 0.65, 0.68, 0.80 mV | tt, 30 samples | extracted core | offset |
+| startup | ≤ 5 µs | 1.81 µs | ss_cold | extracted core | 78 s |
+| supply_current | ≤ 500 µA | 179 µA | tt | extracted core | supply |
 | noise_stretch | ≤ 40 nV/√Hz | 52.6 nV/√Hz (37.4 at best), unmet | ss_hot | extracted core | noise |
 | function_typical | ≤ 0.5 % | 0.075 % | tt | extracted core | function |
-| function | ≤ 1.5 % | 0.091 % | ss_cold | extracted core | function |
-| test_sequence, model_gbw, logic_bench, setup_slack, hold_slack, route_violations | | not built yet | | | |
+| function | ≤ 1.5 % | 0.091 % | ss_cold | extracted core | 38 s |
+| test_sequence | 4 strobes | 4 | every corner | extracted core, sequencer RTL in Icarus | sequence |
+| model_gbw | ≤ 10 % | MODEL_GBW | MODEL_CORNER | model against extracted core | model |
+| logic_bench | 0 failures | 0 of 611 checks | | RTL in Icarus | logic |
+| setup_slack | ≥ 0 ns | 15.30 ns | slow | routed sequencer | flow |
+| hold_slack | ≥ 0 ns | 0.125 ns | fast | routed sequencer | flow |
+| route_violations | 0 | 0 | | routed sequencer | flow |
 
-The project adds rows of its own for the headroom and quiescent current of the amplifier, the test mode and the shunt gates:
+The project adds rows of its own for the headroom and quiescent current of the amplifier, the test mode, the model and the shunt gates:
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
-| headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted core | headroom |
-| output_iq_low | ≥ 40 µA | 55.4 µA | ss_cold | extracted core | headroom |
-| output_iq_high | ≤ 200 µA | 166.9 µA | ff_hot | extracted core | headroom |
-| startup_slow_ramp | ≤ 5 µs | 1.12 µs after VDD reaches its final value on a 100 µs ramp | ss_cold | extracted core | startup |
-| offset_test_node | ≤ 20 mV | 2.8 mV | tt, 30 samples | extracted core | offset |
+| headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted core | 18 s |
+| control_headroom | ≥ 50 mV | 190 mV | ss_cold | extracted core | headroom |
+| output_iq_low | ≥ 40 µA | 54.2 µA | ss_cold | extracted core | headroom |
+| output_iq_high | ≤ 200 µA | 160.4 µA | ff_hot | extracted core | headroom |
+| startup_slow_ramp | ≤ 5 µs | 1.14 µs after VDD reaches its final value on a 100 µs ramp | ss_cold | extracted core | startup |
+| offset_test_node | ≤ 20 mV | 2.6 mV | tt, 30 samples | extracted core | offset |
+| offset_test_node_corners | ≤ 20 mV | 6.2 mV | ss_hot | extracted core | offset |
+| sequence_test_node | ≤ 20 mV | 6.2 mV | ss_hot | extracted core, sequencer RTL in Icarus | sequence |
+| sequence_reading | ≤ 0.4 mV | under 0.0001 mV | every corner | extracted core, sequencer RTL in Icarus | sequence |
+| sequence_taps | 4 taps | 4 | every corner | extracted core, sequencer RTL in Icarus | sequence |
+| model_gbw_ratio | ≤ 1.30 | MODEL_RATIO | MODEL_RATIO_CORNER | model | model |
 | shunt_gate_ron | ≤ 150 Ω | 134 Ω | ss_hot | schematic | tgate |
 | ladder_off | ≤ 1 µA | 0.006 µA | ff_hot | extracted core | supply |
 | failsafe_gain | ≤ 1.5 % | 0.040 % | ss_cold | extracted core | failsafe |
@@ -67,7 +80,7 @@ The project adds rows of its own for the headroom and quiescent current of the a
 | gm_ratio | ≤ 1.26 | 1.240 (1.218 at best) | tt | extracted csa_gm | gmsweep |
 | fold_headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted csa_summing | headroom |
 
-Six planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs: the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (gbw_ratio), the start-up injector cut (startup), the ladder enable swapped (ladder_off and offset_test_node), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
+Eight planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs: the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (gbw_ratio, and model_gbw_ratio through the model), the start-up injector cut (startup), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap), the sequencer's break cycle between taps removed (logic_bench) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
 
 Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet (the test sequencer, the Python model, the OpenROAD flow and their planted faults), is listed in `signoff/pending`, which CI prints.
 
@@ -87,7 +100,9 @@ Two commands, from a clone on a machine with the tools below:
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
-| ngspice 45 | every bench, with the kit's OSDI models |
+| ngspice 45 | every bench, with the kit's OSDI models, and d_cosim for the sequence bench |
+| Icarus Verilog 13 | the sequencer's self-checking bench (`make logic`) and its run inside ngspice through d_cosim |
+| OpenROAD flow scripts | the kit's stock flow for the sequencer (`flow/run.sh`, `make flow`), with Yosys and OpenROAD, under `$FLOW_HOME` |
 | KLayout 0.30 | draws csa_gm and csa_summing from the kit's PCells (`make layout`) and renders their figures (`make layout-png`) |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (sg13_hv MOS, rppd, cap_cmim, sg13g2_stdcell) |
@@ -108,6 +123,7 @@ Two commands, from a clone on a machine with the tools below:
 | csa_interlock | xschem | break-before-make between the shunt gates and the tie gates |
 | csa_opamp | SPICE | csa_gm, csa_summing and csa_output |
 | csa_top | SPICE | the whole IP: bias, amplifier, network, eight gates, ladder, seven shifters, interlock |
+| csa_sequencer | SystemVerilog (`rtl/`) | the test sequencer on sg13g2_stdcell at 1.2 V: TM synchronised by two flops and clearing every line at once, open, four taps of settle, strobe and break, close |
 
 Ports of csa_top:
 
@@ -139,21 +155,25 @@ The areas and wiring capacitances are from `signoff run signoff/core.toml`. The 
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. Control lines are driven through sg13g2_buf_1 on VDDD, REF through 10 ohm (parameter `ref`, 1.2 V unless a crossing run sets it), the shunt as 0.1 ohm from its common-mode source, and OUT carries 10 pF. CPU time is for one corner at tt (one sample for offset) with the extracted core, measured with `signoff sim` on this machine.
+Each bench is a plain ngspice deck in `benches/`. Control lines are driven through sg13g2_buf_1 on VDDD, REF through 10 ohm (parameter `ref`, 1.2 V unless a crossing run sets it), the shunt as 0.1 ohm from its common-mode source, and OUT carries 10 pF. Wall time is for one corner at tt (one sample for offset) with the extracted core, one thread each, in the CI run that made the results above, with eight runs sharing the machine.
 
-| bench | what it runs | figures | CPU time |
+| bench | what it runs | figures | time |
 |---|---|---|---|
-| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 400 s |
-| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | 24 s |
+| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 221 s |
+| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | 23 s |
 | headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror, class-AB control and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, control_mv, iq_min_ua, iq_max_ua | 33 s |
-| offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 87 s a sample |
+| offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 106 s a sample |
 | startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current | settle_us, settle_after_ramp_us, leak_pct | 134 s |
-| supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | 67 s |
-| noise | csa_top, .noise at 10 kHz referred to the shunt, with the network's and the gates' shares | input_nv | 15 s |
+| supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | 68 s |
+| noise | csa_top, .noise at 10 kHz referred to the shunt, with the network's and the gates' shares | input_nv | 7 s |
 | function | csa_top, eight shunt common modes from 0 V to VDD, two sense voltages each | gain_error_pct | 46 s |
 | tgate | one shunt gate swept from 0 V to VDD at 10 µA | ron_ohm | 1 s |
-| failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4 | gain_error_pct, gates_on, lines_stuck | 77 s |
-| abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together | overlap_ns, gap_ns | 90 s |
+| failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4 | gain_error_pct, gates_on, lines_stuck | 105 s |
+| abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together | overlap_ns, gap_ns | 138 s |
+| sequence | csa_top run through one test by csa_sequencer compiled by Icarus inside ngspice through d_cosim, the tester clock at 1 MHz from 50 Ω, OUT at the top rail when TM rises | strobes, taps, node_error_mv, reading_error_mv | 627 s |
+| logic | command: the sequencer's self-checking bench against a reference model of the test-mode table, and its reset test, in Icarus | failures | under 1 s |
+| flow | command: the kit's stock OpenROAD flow on the sequencer at 20 ns, slow and fast corners, 5 % derate, then the flow's KLayout deck | setup_slack_ns, hold_slack_ns, violations | 77 s |
+| model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | MODEL_TIME |
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
 
