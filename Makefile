@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist layout layout-png test signoff typical gm-sweep kit-rules crossings mismatch clean
+.PHONY: all deps netlist layout layout-png test signoff typical gm-sweep kit-rules crossings mismatch records clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort
 
@@ -109,3 +109,20 @@ mismatch: deps netlist layout
 	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch" --schematic \
 	  --offset $(MISMATCH_FOLDER)/offset $(OFFSET_SAMPLES) \
 	  --openloop $(MISMATCH_FOLDER)/openloop $(OPENLOOP_SAMPLES) $(MISMATCH_TABLE)
+
+# model records of offset against common mode, gain error and input noise at the four corners, outside CI.
+# The block runs are the model bench's, on the extracted core, and the offset's sigma comes from
+# RECORD_SAMPLES mismatch samples of the schematic at each corner. A corner or sample that fails is
+# listed in the tables, so signoff sim may exit non-zero here.
+RECORD_SAMPLES ?= 20
+RECORDS_FOLDER := build/records
+RECORD_CORNERS := $(subst $(space),$(comma),$(GM_CORNERS))
+
+records: deps netlist layout
+	@mkdir -p $(RECORDS_FOLDER) doc/records
+	-signoff sim $(CONFIG) model -D model_runs=records --corner $(RECORD_CORNERS) -j $(JOBS) \
+	  --out $(RECORDS_FOLDER)/blocks > $(RECORDS_FOLDER)/blocks.log 2>&1
+	-signoff sim $(CONFIG) model -D model_runs=offset --schematic --samples $(RECORD_SAMPLES) \
+	  --corner $(RECORD_CORNERS) -j $(JOBS) --out $(RECORDS_FOLDER)/mismatch > $(RECORDS_FOLDER)/mismatch.log 2>&1
+	$(PYTHON) -m csa.records --command "make records" --blocks $(RECORDS_FOLDER)/blocks \
+	  --mismatch $(RECORDS_FOLDER)/mismatch --samples $(RECORD_SAMPLES) doc/records

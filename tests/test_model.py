@@ -41,7 +41,7 @@ def pair_gm(common_mode):
     return 130e-6 * p_on * (1 - 0.45 * n_on), 140e-6 * n_on * (1 - 0.5 * p_on)
 
 
-def write_gm(folder, swap_pairs=False, flip_p=False):
+def write_gm(folder, swap_pairs=False, flip_p=False, offset_p=OFFSET_P):
     """The two sweeps as the bench writes them, downwards in common mode."""
     common_mode = np.round(np.arange(0.1, VDD - 0.1 + 1e-9, 0.005), 6)[::-1]
     gm_p, gm_n = pair_gm(common_mode)
@@ -49,7 +49,7 @@ def write_gm(folder, swap_pairs=False, flip_p=False):
         gm_p, gm_n = gm_n, gm_p
     tail_p, tail_n = gm_p * 0.09, gm_n * 0.07
     for name, difference in (("plus", 2 * HALF), ("minus", -2 * HALF)):
-        p = gm_p * (difference + OFFSET_P)
+        p = gm_p * (difference + offset_p)
         n = gm_n * (difference + OFFSET_N)
         servo = GAIN_P * p + GAIN_N * n + SUMMING_CURRENT
         pm, pp = tail_p / 2 + p / 2, tail_p / 2 - p / 2
