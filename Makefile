@@ -140,7 +140,7 @@ mismatch: deps netlist layout
 # from the samples that make mismatch left, which this target does not rerun. A missed row still leaves its
 # raw files, so the exit status of signoff sim is ignored and csa/plots.py fails on any file missing.
 PLOT_CORNERS := tt ss_cold ss_hot ff_hot
-PLOT_BENCHES := openloop stability function startup noise_spectrum
+PLOT_BENCHES := openloop stability function startup noise_spectrum model
 PLOT_JOBS ?= 2
 PLOTS_FOLDER := build/plots
 PLOT_OFFSET ?= $(MISMATCH_FOLDER)/offset

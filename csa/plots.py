@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from csa import measure, rawfile, rows
+from csa import measure, model, rawfile, rows
 from csa.measure import MeasurementError
 from csa.post import function, mismatch, offset, openloop, report, stability, startup
 from csa.rawfile import RawFileError
@@ -31,6 +31,7 @@ STARTUP_LINE_COLOURS = {"core": "tab:purple", "vbp": "tab:blue", "vbn": "tab:gre
 STARTUP_CURRENT = "output"
 STARTUP_SPAN = 10e-6
 SIMULATED_STYLE = {"marker": "o", "markersize": 2, "linewidth": 1}
+MODEL_STYLE = {"linestyle": ":", "linewidth": 1.5}
 
 
 class Curve(NamedTuple):
@@ -139,6 +140,11 @@ def gbw_curve(folder):
     except MeasurementError as error:
         raise MeasurementError(f"{folder}: GBW against vcm: {error}") from None
     return Curve(common_mode, gbw)
+
+
+def model_gbw_curve(folder):
+    """The model's GBW against common mode, from the model bench's block runs in the folder."""
+    return Curve(*model.model_gbw(model.read_corner(folder)))
 
 
 def phase_margins(folder):
@@ -388,6 +394,7 @@ def main(arguments=None):
         offset_netlist = netlist_words([os.path.join(options.offset, "spec", "offset", f"tt_sample_{index}")
                                         for index in range(1, options.samples + 1)])
         gbw, gbw_netlist = per_corner(options.runs, "openloop", gbw_curve)
+        modelled, _ = per_corner(options.runs, "model", model_gbw_curve)
         margins, margin_netlist = per_corner(options.runs, "stability", phase_margins)
         typical = run_folder(options.runs, "stability", "tt")
         loops = {position: loop_gain(os.path.join(typical, f"pm_{position}.raw")) for position in stability.POSITIONS}
@@ -405,7 +412,7 @@ def main(arguments=None):
 
     output = options.output
     os.makedirs(output, exist_ok=True)
-    gbw_figure(os.path.join(output, "gbw_common_mode.png"), [Series("simulated", gbw, SIMULATED_STYLE)],
+    gbw_figure(os.path.join(output, "gbw_common_mode.png"), [Series("transistors", gbw, SIMULATED_STYLE), Series("model", modelled, MODEL_STYLE)],
                limits["gbw_ratio"].high, gbw_netlist)
     phase_margin_figure(os.path.join(output, "phase_margin.png"), margins, margin_limits, margin_netlist)
     loop_gain_figure(os.path.join(output, "loop_gain_tt.png"), loops, max(margin_limits.values()), "tt",

@@ -9,6 +9,7 @@ import pytest
 from csa import plots
 from csa.measure import MeasurementError
 from csa.rawfile import RawFileError
+import test_model
 from raw_writer import write_raw
 from test_measure import two_pole_margin
 from test_mismatch import plant, taps
@@ -248,6 +249,15 @@ def test_cells_without_their_source_line_fail(tmp_path):
         plots.netlist_words([tmp_path])
 
 
+def test_model_curve_is_the_models_gbw(tmp_path):
+    plant_model(tmp_path)
+    curve = plots.model_gbw_curve(str(tmp_path))
+    assert curve.x[0] == pytest.approx(0.1) and curve.x[-1] == pytest.approx(test_model.VDD - 0.1)
+    points = range(0, len(curve.x), 10)
+    assert [curve.y[index] for index in points] == pytest.approx(
+        [test_model.planted_gbw(curve.x[index]) for index in points], rel=0.02)
+
+
 def test_gbw_figure_draws_a_second_series_on_the_same_axes(tmp_path):
     plant_open_loop(tmp_path)
     curve = plots.gbw_curve(str(tmp_path))
@@ -267,7 +277,15 @@ def plant_runs(folder):
         plant_function(run_folder(folder / "spec" / "function" / corner))
         plant_noise(run_folder(folder / "spec" / "noise_spectrum" / corner))
         plant_startup(run_folder(folder / "spec" / "startup" / corner))
+        plant_model(run_folder(folder / "spec" / "model" / corner))
     return folder
+
+
+def plant_model(folder):
+    test_model.write_gm(folder)
+    test_model.write_transfers(folder)
+    test_model.write_network(folder)
+    test_model.write_noise(folder)
 
 
 def plant_mismatch(folder, count=20):
