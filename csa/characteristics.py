@@ -10,6 +10,9 @@ from csa.rows import read_rows
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
+# units as the configuration spells them, and as the datasheet prints them
+UNITS = {"uA": "µA", "us": "µs", "nV/rtHz": "nV/√Hz", "deg": "°"}
+
 
 class Line(NamedTuple):
     row: str
@@ -115,10 +118,11 @@ def table(values, rows, run):
         limit = bounds[line.row].limit.replace(">=", "≥").replace("<=", "≤")
         if unit:
             limit = limit.removesuffix(f" {unit}")
+        unit = UNITS.get(unit, unit)
         lines += [f"   * - {line.parameter}", f"     - {line.conditions}", f"     - {number(least)}",
                   f"     - {number(typical)}", f"     - {number(greatest)}", f"     - {unit}",
                   f"     - {limit}", f"     - {line.source}"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
 def core_table(path, run):

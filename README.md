@@ -27,7 +27,7 @@ The datasheet, `doc/datasheet.rst`, is the reference for integrating the IP: its
 
 ## Results
 
-Every figure below comes from the run of `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at the commit that added this table, unless the row says otherwise. That configuration simulates the extracted csa_gm and csa_summing (capacitance only) in every bench, with csa_bias, csa_output, the network, the gates and the test-mode cells from their schematics, so "extracted core" below means exactly that. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
+Every figure below comes from the run of `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at commit e175eee, unless the row says otherwise. That configuration simulates the extracted csa_gm and csa_summing (capacitance only) in every bench, with csa_bias, csa_output, the network, the gates and the test-mode cells from their schematics, so "extracted core" below means exactly that. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from the run of `signoff run -v signoff/senseamp.toml` 
 | function_typical | ≤ 0.5 % | 0.075 % | tt | extracted core | function |
 | function | ≤ 1.5 % | 0.091 % | ss_cold | extracted core | 38 s |
 | test_sequence | 4 strobes | 4 | every corner | extracted core, sequencer RTL in Icarus | sequence |
-| model_gbw | ≤ 10 % | MODEL_GBW | MODEL_CORNER | model against extracted core | model |
+| model_gbw | ≤ 10 % | 6.61 % (3.90 at best) | ff_hot | model against extracted core | model |
 | logic_bench | 0 failures | 0 of 611 checks | | RTL in Icarus | logic |
 | setup_slack | ≥ 0 ns | 15.30 ns | slow | routed sequencer | flow |
 | hold_slack | ≥ 0 ns | 0.125 ns | fast | routed sequencer | flow |
@@ -63,7 +63,7 @@ The project adds rows of its own for the headroom and quiescent current of the a
 | sequence_test_node | ≤ 20 mV | 6.2 mV | ss_hot | extracted core, sequencer RTL in Icarus | sequence |
 | sequence_reading | ≤ 0.4 mV | under 0.0001 mV | every corner | extracted core, sequencer RTL in Icarus | sequence |
 | sequence_taps | 4 taps | 4 | every corner | extracted core, sequencer RTL in Icarus | sequence |
-| model_gbw_ratio | ≤ 1.30 | MODEL_RATIO | MODEL_RATIO_CORNER | model | model |
+| model_gbw_ratio | ≤ 1.30 | 1.263 (1.144 at best) | ss_cold | model | model |
 | shunt_gate_ron | ≤ 150 Ω | 134 Ω | ss_hot | schematic | tgate |
 | ladder_off | ≤ 1 µA | 0.006 µA | ff_hot | extracted core | supply |
 | failsafe_gain | ≤ 1.5 % | 0.040 % | ss_cold | extracted core | failsafe |
@@ -93,7 +93,7 @@ Two commands, from a clone on a machine with the tools below:
     make typical     # builds the netlists and the layout, and runs every bench at tt, printing its figures
     make test        # installs the Python packages and runs the measurement tests
 
-`.ci/run` builds everything from source, the netlists and the drawn cells' GDS, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. With csa_gm simulated from its extraction, `signoff run signoff/senseamp.toml -j 3` takes about 40 minutes, half of it for the planted faults, and `signoff run signoff/core.toml` about one minute.
+`.ci/run` builds everything from source, the netlists and the drawn cells' GDS, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone at commit e175eee, with nothing else running on 8 cores, `.ci/run` took 41.5 minutes, over the specification's aim of 30: `signoff run signoff/core.toml` about one minute, the benches of `signoff/senseamp.toml` 23 minutes, bound by the sequence bench (about 11 minutes a corner, its 1 MHz clock edges holding the time step of the whole extracted circuit down), and its planted faults 16 minutes, bound by the Zener gate fault, which reruns the openloop bench at the four corners in turn.
 
 ## Tools
 
@@ -173,7 +173,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | sequence | csa_top run through one test by csa_sequencer compiled by Icarus inside ngspice through d_cosim, the tester clock at 1 MHz from 50 Ω, OUT at the top rail when TM rises | strobes, taps, node_error_mv, reading_error_mv | 627 s |
 | logic | command: the sequencer's self-checking bench against a reference model of the test-mode table, and its reset test, in Icarus | failures | under 1 s |
 | flow | command: the kit's stock OpenROAD flow on the sequencer at 20 ns, slow and fast corners, 5 % derate, then the flow's KLayout deck | setup_slack_ns, hold_slack_ns, violations | 77 s |
-| model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | MODEL_TIME |
+| model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | 92 s (149 s at ss_cold) |
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
 
@@ -183,7 +183,15 @@ The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa
 
 `make plots` draws the datasheet's figures into `doc/plots` with `csa/plots.py`. It runs the openloop, stability, function and startup benches and `benches/noise_spectrum.sp` (the noise bench's circuit, .noise from 10 Hz to 1 MHz, added by `benches/plots.toml`) afresh at tt, ss_cold, ss_hot and ff_hot on the netlists of `signoff/senseamp.toml`, and reads the offset samples that `make mismatch` left, without rerunning them; it stops if they are missing. The figures are GBW against common mode with 1.30 times the lowest GBW of each corner, the phase margins at the three common modes, the follower's loop gain at tt, the gain error against the shunt's common mode, the offset at each tap, the input-referred noise spectrum and the start-up waveforms, each with its limits from the rows and a title naming the netlists that were simulated. The layout figures come from `make layout-png`, which `make plots` runs first.
 
+## Model
+
+`csa/model.py` carries what CI cannot simulate in full. It reads like its equations: GBW(Vcm) is the crossing of gm_total(Vcm), split into the p and n pairs' shares through the summing stage, over the Miller integrator 1/(2π·f·Cc) with the output pole and the fold poles; the gain error comes from A_OL(Vcm), the network's ratio and its feedback factor with the gates; the offset against common mode is Vos(Vcm) = (gm_p·Vos_p + gm_n·Vos_n)/(gm_p + gm_n) plus the summing stage's share; the input noise adds the follower's and the network's .noise in power. Every parameter comes from block runs at the same corner, made by the model bench (`benches/model.py`) through signoff's header and netlists: a DC gm sweep of csa_gm into the summing stage in 5 mV steps, csa_opamp's transfer runs for Cc and the poles, a sweep of the network with its gates and the blocks' noise. The bench then runs the transistors' open loop at 0.1 V, every 0.2 V and VDD − 0.1 V of amplifier common mode and prints the model's largest GBW error there (row model_gbw) and the model's own GBW ratio (row model_gbw_ratio, which the Zener gate fault moves too).
+
+`make records` uses the model for the records too long for CI, written as generated tables in `doc/records/`: the offset reading against the shunt's common mode in 10 mV steps (nominal on the extracted core, sigma over RECORD_SAMPLES mismatch samples of the schematic), the gain error over the full shunt range and the input noise spectrum from 10 Hz to 1 MHz, each at the four corners.
+
 ## Documents
 
 - `doc/design_review.rst`: findings of the design reviews, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/datasheet.rst`: the datasheet, with its generated tables `doc/characteristics.rst` and `doc/core.rst` (`make characteristics`) and its figures in `doc/plots/` (`make plots`).
+- `doc/crossings.txt`, `doc/mismatch.txt`, `doc/gmsweep.txt` and `doc/records/`: generated tables of the runs outside CI.
