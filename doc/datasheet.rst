@@ -108,7 +108,7 @@ The figures are drawn by ``make plots`` (``csa/plots.py``) from fresh runs of th
 
 .. figure:: plots/gbw_common_mode.png
 
-   Unity-gain bandwidth against common mode, with 1.30 times each corner's lowest GBW.
+   Unity-gain bandwidth against common mode, transistors and model, with 1.30 times each corner's lowest GBW.
 
 .. figure:: plots/phase_margin.png
 
