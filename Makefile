@@ -8,7 +8,7 @@ LEAVES := csa_bias csa_gm csa_summing csa_output csa_network csa_ladder \
           csa_tgate csa_shifter csa_interlock
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-.PHONY: all deps netlist layout layout-png test signoff typical logic flow gm-sweep kit-rules crossings mismatch records plots characteristics clean
+.PHONY: all deps netlist layout layout-stress layout-png test signoff typical logic flow gm-sweep kit-rules crossings mismatch records plots characteristics clean
 
 BENCHES := openloop stability offset startup supply noise function tgate failsafe abort sequence
 
@@ -34,7 +34,10 @@ build/netlist/%.spice: xschem/%.sch
 # drawn cells, one KLayout script each placing the kit's PCells
 DRAWN := csa_gm csa_summing
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
-KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+# the kit's PCell library writes its modules to the temp folder under fixed names and deletes them,
+# so every KLayout run gets a temp folder of its own, or two runs side by side read each other's
+KLAYOUT = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
+  TMPDIR=$$tmp KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
 layout: $(LAYOUTS)
 
@@ -169,3 +172,19 @@ records: deps netlist layout
 	  --corner $(RECORD_CORNERS) -j $(JOBS) --out $(RECORDS_FOLDER)/mismatch > $(RECORDS_FOLDER)/mismatch.log 2>&1
 	$(PYTHON) -m csa.records --command "make records" --blocks $(RECORDS_FOLDER)/blocks \
 	  --mismatch $(RECORDS_FOLDER)/mismatch --samples $(RECORD_SAMPLES) doc/records
+
+# ten side-by-side builds of every drawn cell, outside CI, each into a folder of its own
+STRESS_ROUNDS ?= 10
+STRESS_FOLDER := build/stress
+STRESS_GDS := $(foreach round,$(shell seq $(STRESS_ROUNDS)),$(patsubst %,$(STRESS_FOLDER)/$(round)/%.gds,$(DRAWN)))
+
+layout-stress:
+	rm -rf $(STRESS_FOLDER)
+	$(MAKE) -k -j $(words $(STRESS_GDS)) $(STRESS_GDS) 2>&1 | tee $(STRESS_FOLDER).log; \
+	  built=$$(ls $(STRESS_GDS) 2>/dev/null | wc -l); \
+	  echo "layout-stress: $$built of $(words $(STRESS_GDS)) side-by-side builds written"; \
+	  test $$built -eq $(words $(STRESS_GDS))
+
+$(STRESS_FOLDER)/%.gds:
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd output=$@ -r layout/$(notdir $*).py > $@.log 2>&1 || { cat $@.log; exit 1; }

@@ -12,6 +12,12 @@ results=$work/results/ihp-sg13g2/csa_sequencer/base
 rm -rf "$work"
 mkdir -p "$work"
 
+# KLayout's kit library shares fixed names in the temp folder, so this run keeps its own; a short path,
+# since Yosys's abc hangs on a long one
+TMPDIR=$(mktemp -d /tmp/flow.XXXXXX)
+export TMPDIR
+trap 'rm -rf "$TMPDIR"' EXIT
+
 # synthesis to the final GDS
 if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
   > "$work/flow.log" 2>&1; then
