@@ -32,9 +32,19 @@ isense cm_src inp 0.1
 * the abort edge stalls the timestep at the bias node with the default current tolerance
 .options abstol=1e-10
 
-.save v(vdd) v(xdut.sh_on) v(xdut.sh_onb) v(xdut.tie_on) v(xdut.tie_onb)
+* the shunt and tie gates judged by the current of their copies
+.include $ROOT/benches/gate_sense.inc
+xs_shunt xdut.sh_on xdut.sh_onb vdd sense_tgate
+xs_tie xdut.tie_on xdut.tie_onb vdd sense_tgate
+
+.save v(vdd) @n.xs_shunt.xn.nsg13_hv_nmos[ids] @n.xs_shunt.xp.nsg13_hv_pmos[ids]
++ @n.xs_tie.xn.nsg13_hv_nmos[ids] @n.xs_tie.xp.nsg13_hv_pmos[ids]
 .control
+set noglob
 tran 10n 42u 0 10n
-write abort.raw v(vdd) v(xdut.sh_on) v(xdut.sh_onb) v(xdut.tie_on) v(xdut.tie_onb)
+let i_shunt = abs(@n.xs_shunt.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_shunt.xp.nsg13_hv_pmos[ids])
+let i_tie = abs(@n.xs_tie.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tie.xp.nsg13_hv_pmos[ids])
+unset noglob
+write abort.raw v(vdd) i_shunt i_tie
 .endc
 .end

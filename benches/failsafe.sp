@@ -36,13 +36,33 @@ gsense cm_src inp diff_src 0 1
 * stops with 'timestep too small' at VBP; with it the waveforms match a trapezoidal run within 2 mV
 .options rshunt=1e12
 
-.save v(vdd) v(out) v(inp) v(inn) v(diff_src) v(xdut.sh_on) v(xdut.sh_onb) v(xdut.tie_on) v(xdut.tie_onb)
-+ v(xdut.ladder) v(xdut.ladderb) v(xdut.sel0) v(xdut.selb0) v(xdut.sel1) v(xdut.selb1)
-+ v(xdut.sel2) v(xdut.selb2) v(xdut.sel3) v(xdut.selb3)
+* the tie, tap and ladder switches judged by the current of their copies
+.include $ROOT/benches/gate_sense.inc
+xs_tie xdut.tie_on xdut.tie_onb vdd sense_tgate
+xs_ladder xdut.ladder xdut.ladderb vdd sense_ladder
+xs_tap1 xdut.sel0 xdut.selb0 vdd sense_tgate
+xs_tap2 xdut.sel1 xdut.selb1 vdd sense_tgate
+xs_tap3 xdut.sel2 xdut.selb2 vdd sense_tgate
+xs_tap4 xdut.sel3 xdut.selb3 vdd sense_tgate
+
+.save v(vdd) v(out) v(inp) v(inn) v(diff_src) v(xdut.sh_on) v(xdut.sh_onb)
++ @n.xs_tie.xn.nsg13_hv_nmos[ids] @n.xs_tie.xp.nsg13_hv_pmos[ids]
++ @n.xs_ladder.xn.nsg13_hv_nmos[ids] @n.xs_ladder.xp.nsg13_hv_pmos[ids]
++ @n.xs_tap1.xn.nsg13_hv_nmos[ids] @n.xs_tap1.xp.nsg13_hv_pmos[ids]
++ @n.xs_tap2.xn.nsg13_hv_nmos[ids] @n.xs_tap2.xp.nsg13_hv_pmos[ids]
++ @n.xs_tap3.xn.nsg13_hv_nmos[ids] @n.xs_tap3.xp.nsg13_hv_pmos[ids]
++ @n.xs_tap4.xn.nsg13_hv_nmos[ids] @n.xs_tap4.xp.nsg13_hv_pmos[ids]
 .control
+set noglob
 tran 20n 65u 0 20n
+let i_tie = abs(@n.xs_tie.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tie.xp.nsg13_hv_pmos[ids])
+let i_ladder = abs(@n.xs_ladder.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_ladder.xp.nsg13_hv_pmos[ids])
+let i_tap1 = abs(@n.xs_tap1.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tap1.xp.nsg13_hv_pmos[ids])
+let i_tap2 = abs(@n.xs_tap2.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tap2.xp.nsg13_hv_pmos[ids])
+let i_tap3 = abs(@n.xs_tap3.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tap3.xp.nsg13_hv_pmos[ids])
+let i_tap4 = abs(@n.xs_tap4.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tap4.xp.nsg13_hv_pmos[ids])
+unset noglob
 write failsafe.raw v(vdd) v(out) v(inp) v(inn) v(diff_src) v(xdut.sh_on) v(xdut.sh_onb)
-+ v(xdut.tie_on) v(xdut.tie_onb) v(xdut.ladder) v(xdut.ladderb) v(xdut.sel0) v(xdut.selb0)
-+ v(xdut.sel1) v(xdut.selb1) v(xdut.sel2) v(xdut.selb2) v(xdut.sel3) v(xdut.selb3)
++ i_tie i_ladder i_tap1 i_tap2 i_tap3 i_tap4
 .endc
 .end

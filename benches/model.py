@@ -230,18 +230,30 @@ rref refsource ref 10
 vcm inn 0 dc 0
 rshunt inp inn 0.1
 
-.save v(out) v(ap) v(am)
+.save v(out) v(ap) v(am) v(inn) v(ref) v(vdd)
+* each ac keeps its operating point as a plot of its own, written beside the response
+.options keepopinfo
 .control
 set k = 0
 foreach level {levels}
   let shunt = (11*$level - {ref})/10
   alter vcm dc = $&shunt
   ac dec 20 300k 30meg
+  set response = $curplot
+  setplot previous
+  set operating = $curplot
+  setplot $response
   let a = v(out)/(v(ap) - v(am))
   let vcm = $level
   let shunt_vcm = shunt
-  write model_openloop_{{$k}}.raw a vcm shunt_vcm
-  destroy ac1
+  let dc_ap = {{$operating}}.v(ap)
+  let dc_am = {{$operating}}.v(am)
+  let dc_out = {{$operating}}.v(out)
+  let dc_shunt = {{$operating}}.v(inn)
+  let dc_ref = {{$operating}}.v(ref)
+  let dc_vdd = {{$operating}}.v(vdd)
+  write model_openloop_{{$k}}.raw a vcm shunt_vcm dc_ap dc_am dc_out dc_shunt dc_ref dc_vdd
+  destroy all
   let next = $k + 1
   set k = "$&next"
 end

@@ -20,6 +20,29 @@ cout out 0 10p
 .options rshunt=1e12
 
 .control
+* a failed operating point leaves the shifters' latches between the rails, so each output must sit at its
+* normal-mode rail, the plain ones low and the inverted ones high
+op
+let rail_error = 0
+foreach line ladder soff tie sel0 sel1 sel2 sel3
+  let distance = v(xsense.{$line})
+  if distance > rail_error
+    let rail_error = distance
+  end
+end
+foreach line ladderb soffb tieb selb0 selb1 selb2 selb3
+  let distance = v(vdd) - v(xsense.{$line})
+  if distance > rail_error
+    let rail_error = distance
+  end
+end
+let shifter_rail_mv = rail_error*1e3
+print shifter_rail_mv
+if rail_error > 0.1
+  echo "Error: a shifter output sits $&shifter_rail_mv mV from its rail"
+  quit 1
+end
+
 noise v(out, ref) vshunt lin 1 10k 10k 1
 setplot noise1
 let gain = onoise_spectrum/inoise_spectrum

@@ -25,7 +25,11 @@ rshunt inp inn 0.1
 .options noopiter gminsteps=0
 
 * only the nodes the figures need, since every sweep keeps its plot and an extracted core has thousands of nodes
-.save v(out) v(ap) v(am) v(ref) v(vdd)
+.save v(out) v(ap) v(am) v(ref) v(vdd) v(inn)
+
+* each ac keeps its operating point as a plot of its own, written beside the response, because an ac whose
+* operating point fails leaves the previous response current
+.options keepopinfo
 
 .control
 set wr_singlescale
@@ -45,10 +49,20 @@ while $k < $count
   let shunt = (11*$level - $rf)/10
   alter vcm dc = $&shunt
   ac dec 20 1 1g
+  set response = $curplot
+  setplot previous
+  set operating = $curplot
+  setplot $response
   let a = v(out)/(v(ap) - v(am))
   let vcm = $level
+  let dc_ap = {$operating}.v(ap)
+  let dc_am = {$operating}.v(am)
+  let dc_out = {$operating}.v(out)
+  let dc_shunt = {$operating}.v(inn)
+  let dc_ref = {$operating}.v(ref)
+  let dc_vdd = {$operating}.v(vdd)
   meas ac coarse_gbw when vdb(a)=0 fall=1
-  write ol_coarse_{$k}.raw a vcm
+  write ol_coarse_{$k}.raw a vcm dc_ap dc_am dc_out dc_shunt dc_ref dc_vdd
   set levels = ( $levels $level )
   set gbws = ( $gbws "$&coarse_gbw" )
   let next = $k + 1
@@ -90,9 +104,19 @@ foreach point $fine
   let shunt = (11*$point - $rf)/10
   alter vcm dc = $&shunt
   ac dec 20 1 1g
+  set response = $curplot
+  setplot previous
+  set operating = $curplot
+  setplot $response
   let a = v(out)/(v(ap) - v(am))
   let vcm = $point
-  write ol_fine_{$k}.raw a vcm
+  let dc_ap = {$operating}.v(ap)
+  let dc_am = {$operating}.v(am)
+  let dc_out = {$operating}.v(out)
+  let dc_shunt = {$operating}.v(inn)
+  let dc_ref = {$operating}.v(ref)
+  let dc_vdd = {$operating}.v(vdd)
+  write ol_fine_{$k}.raw a vcm dc_ap dc_am dc_out dc_shunt dc_ref dc_vdd
   let next = $k + 1
   set k = "$&next"
 end

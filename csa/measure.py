@@ -77,7 +77,13 @@ def phase_margin(frequency, loop_gain):
 
 
 def dc_gain_db(frequency, response):
+    """Gain at the first frequency, which must lie on the low-frequency plateau of a non-inverting gain."""
     frequency, response = _response(frequency, response)
+    phase = np.degrees(np.angle(response[0]))
+    if abs(phase) > 90:
+        raise MeasurementError(
+            f"the gain has {phase:.1f} deg at {frequency[0]:.4g} Hz, more than 90 deg from 0, so it is negative there "
+            "(a right-half-plane pole or a swapped input)")
     return 20 * np.log10(np.abs(response[0]))
 
 

@@ -10,7 +10,7 @@ from scipy.optimize import brentq, least_squares
 from csa import measure, rawfile
 from csa.measure import MeasurementError
 from csa.post import report
-from csa.post.openloop import open_loop_point
+from csa.post.openloop import open_loop_gbw
 from csa.rawfile import RawFileError
 
 RAIL_MARGIN = 0.1
@@ -428,7 +428,7 @@ def transistor_gbw(folder):
         raise MeasurementError(f"{folder} holds {len(paths)} transistor open-loop runs, three or more are needed")
     points = {}
     for path in paths:
-        common_mode, _, gbw = open_loop_point(path)
+        common_mode, gbw = open_loop_gbw(path)
         points[round(common_mode, 6)] = (report.constant(report.read_ac(path), "shunt_vcm"), gbw)
     return points
 

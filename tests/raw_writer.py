@@ -30,3 +30,9 @@ def write_raw(path, plotname, vectors, is_complex=False):
     with open(path, "wb") as stream:
         stream.write(("\n".join(lines) + "\n").encode())
         stream.write(data.tobytes())
+
+
+def operating_point(common_mode, reference=1.2, supply=3.3):
+    """The operating point an open-loop run writes beside its response: inputs at the common mode, OUT at REF."""
+    return {"dc_ap": common_mode, "dc_am": common_mode, "dc_out": reference,
+            "dc_shunt": (11 * common_mode - reference) / 10, "dc_ref": reference, "dc_vdd": supply}

@@ -19,6 +19,8 @@ def test_function_deck_has_two_plateaus_per_common_mode():
         sys.path.pop(0)
     cm_points, diff_points, stop = function_deck.schedule()
     levels = {value for _, value in cm_points}
-    assert len(levels) == 8
-    assert len(cm_points) == len(diff_points) == 2 * 2 * 8
+    assert len(levels) == 9
+    assert len(cm_points) == len(diff_points) == 2 * 2 * 9
+    assert ("0", "{0.1-ref}") in {(cm, diff) for (_, cm), (_, diff) in zip(cm_points, diff_points)}
+    assert ("{vdd-(vdd-0.1-ref)/10}", "{vdd-0.1-ref}") in {(cm, diff) for (_, cm), (_, diff) in zip(cm_points, diff_points)}
     assert stop == max(time for time, _ in cm_points)

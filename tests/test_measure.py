@@ -56,6 +56,21 @@ def test_single_pole_unity_frequency():
     assert measure.dc_gain_db(frequency, gain) == pytest.approx(80, abs=1e-5)
 
 
+def test_negative_dc_gain_fails():
+    frequency = np.logspace(-1, 9, 1001)
+    gain = 1e4 / (1 + 1j * frequency / 300)
+    with pytest.raises(MeasurementError, match="180.0 deg at 0.1 Hz"):
+        measure.dc_gain_db(frequency, -gain)
+
+
+def test_right_half_plane_pole_fails():
+    frequency = np.logspace(-1, 9, 1001)
+    gain = 1e4 / (1 - 1j * frequency / 30) / (1 + 1j * frequency / 300)
+    assert measure.dc_gain_db(frequency, gain) == pytest.approx(80, abs=1e-3)
+    with pytest.raises(MeasurementError, match="more than 90 deg from 0"):
+        measure.dc_gain_db(frequency, 1e4 / (-1 - 1j * frequency / 30))
+
+
 def two_crossings(first_phase, second_phase):
     """|T| falls through 1 at 1 MHz, rises above it at 3 MHz and falls again at 10 MHz."""
     frequency = np.logspace(4, 8, 401)

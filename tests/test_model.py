@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 
 from csa import model
 from csa.rawfile import RawFileError
-from raw_writer import write_raw
+from raw_writer import operating_point, write_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -130,7 +130,7 @@ def write_transistors(folder, levels, scale=1.0):
         gbw = planted_gbw(level) * scale
         write_raw(folder / f"model_openloop_{k}.raw", "AC Analysis",
                   {"frequency": frequency, "a": gbw / (1j * frequency), "vcm": level,
-                   "shunt_vcm": (11 * level - REF) / 10}, is_complex=True)
+                   "shunt_vcm": (11 * level - REF) / 10, **operating_point(level, REF)}, is_complex=True)
 
 
 @pytest.fixture

@@ -10,7 +10,7 @@ from csa import plots
 from csa.measure import MeasurementError
 from csa.rawfile import RawFileError
 import test_model
-from raw_writer import write_raw
+from raw_writer import operating_point, write_raw
 from test_measure import two_pole_margin
 from test_mismatch import plant, taps
 
@@ -37,7 +37,7 @@ def planted_gbw(common_mode):
 
 def write_open_loop(path, common_mode):
     write_raw(path, "AC Analysis", {"frequency": FREQUENCY, "a": planted_gbw(common_mode) / (1j * FREQUENCY),
-                                    "vcm": [common_mode]}, is_complex=True)
+                                    "vcm": [common_mode], **operating_point(common_mode)}, is_complex=True)
 
 
 def plant_open_loop(folder, fine=True):

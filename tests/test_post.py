@@ -106,6 +106,39 @@ def test_openloop_repeated_common_mode_must_agree(tmp_path):
     fails(run_post("openloop", folder=folder), "two runs at vcm = 0.2 V disagree")
 
 
+def test_openloop_negative_gain_fails(tmp_path):
+    folder = copy_case("openloop", tmp_path)
+    edit(folder / "ol_coarse_0.25.raw", "AC", a=lambda plot: -plot.vector("a"))
+    fails(run_post("openloop", folder=folder), "ol_coarse_0.25.raw: the gain has 179.8 deg at 10 Hz")
+
+
+def test_openloop_stale_point_fails(tmp_path):
+    folder = copy_case("openloop", tmp_path)
+    previous = rawfile.read_one(folder / "ol_fine_0.200.raw", "AC")
+    stale = {name: (lambda plot, name=name: previous.vector(name))
+             for name in ("a", "dc_ap", "dc_am", "dc_out", "dc_shunt", "dc_ref", "dc_vdd")}
+    edit(folder / "ol_fine_0.205.raw", "AC", **stale)
+    fails(run_post("openloop", folder=folder), "ol_fine_0.205.raw: the shunt sits at 0.1 V")
+
+
+@pytest.mark.parametrize("vector, value, problem", [
+    ("dc_out", 3.25, "OUT sits at 3.25 V"),
+    ("dc_out", 0.05, "OUT sits at 0.05 V"),
+    ("dc_am", 0.35, "v(am) is 0.35 V at vcm = 0.3 V"),
+    ("dc_ap", 0.25, "v(ap) is 0.25 V at vcm = 0.3 V"),
+])
+def test_openloop_operating_point_off_its_label_fails(vector, value, problem, tmp_path):
+    folder = copy_case("openloop", tmp_path)
+    edit(folder / "ol_coarse_0.30.raw", "AC", **{vector: value})
+    fails(run_post("openloop", folder=folder), problem)
+
+
+def test_openloop_without_its_operating_point_fails(tmp_path):
+    folder = copy_case("openloop", tmp_path)
+    edit(folder / "ol_coarse_0.30.raw", "AC", dc_shunt=None)
+    fails(run_post("openloop", folder=folder), "no vector 'dc_shunt'")
+
+
 @pytest.mark.parametrize("damage, problem", [
     ("truncate", "file truncated"),
     ("garble", "not a whole number"),
@@ -168,8 +201,18 @@ def test_function_gain_errors():
     assert [result.error_pct for result in results] == pytest.approx([-0.1, 0.1, -0.7], abs=1e-4)
 
     values = figures("function", function.function, os.path.dirname(path))
-    assert values == pytest.approx({"gain_error_pct": 0.7, "gain_error_worst_pct": -0.7, "vcm_worst": 2.5},
-                                   abs=1e-4)
+    assert values == pytest.approx({"gain_error_pct": 0.7, "gain_error_worst_pct": -0.7, "vcm_worst": 2.5,
+                                    "pair_low_mv": 195.0}, abs=1e-4)
+
+
+def test_function_pair_margin_either_device_lowest(tmp_path):
+    folder = edited_function(tmp_path, **{"v(vsd_mp1)": lambda plot: plot.vector("v(vsd_mp1)") - 0.02})
+    assert dict(function.function(str(folder)))["pair_low_mv"] == pytest.approx(180.0, abs=1e-4)
+
+
+def test_function_pair_margin_without_a_copy_fails(tmp_path):
+    folder = edited_function(tmp_path, **{"v(vdsat_mp2)": None})
+    fails(run_post("function", folder=folder), "no vector 'vdsat_mp2'")
 
 
 def edited_function(tmp_path, keep=None, **vectors):
@@ -319,10 +362,15 @@ def test_startup_line_that_never_settles_reads_the_whole_run(name, tmp_path):
     assert values["settle_after_ramp_us"] == pytest.approx(24 - 0.99, rel=1e-4)
 
 
-# abort: gate waveforms of known crossings, in ns, edges of 1 V/ns on a 3.3 V supply
+# abort: gate waveforms of known crossings, in ns, edges of 1 V/ns on a 3.3 V supply; each gate's copies
+# carry 1 uA exactly where a half's gate is 0.5 V into its on side, and ten times more every 46 mV
 
 def ramp(start, rising):
     return [(start, 0.0 if rising else 3.3), (start + 3.3, 3.3 if rising else 0.0)]
+
+
+def copy_current(drive):
+    return 1e-6 * np.exp((drive - 0.5) / 0.02)
 
 
 def gate_record(path, shunt_edges, tie_edges, shunt_bar_edges=None, tie_bar_edges=None):
@@ -344,10 +392,11 @@ def gate_record(path, shunt_edges, tie_edges, shunt_bar_edges=None, tie_bar_edge
         return np.minimum(np.interp(time, times, values), supply)
 
     vectors = {"time": time * 1e-9, "v(vdd)": supply}
-    for name, start_on, edges, bar_edges in (("sh", True, shunt_edges, shunt_bar_edges),
+    for name, start_on, edges, bar_edges in (("shunt", True, shunt_edges, shunt_bar_edges),
                                               ("tie", False, tie_edges, tie_bar_edges)):
-        vectors[f"v(xdut.{name}_on)"] = level(start_on, edges)
-        vectors[f"v(xdut.{name}_onb)"] = supply - level(start_on, bar_edges if bar_edges is not None else edges)
+        n_drive = level(start_on, edges)
+        p_drive = level(start_on, bar_edges if bar_edges is not None else edges)
+        vectors[f"i_{name}"] = copy_current(n_drive) + copy_current(p_drive)
     write_raw(path, "Transient Analysis", vectors)
 
 
@@ -364,9 +413,14 @@ def abort_case(tmp_path, **changes):
     return folder
 
 
+# where both halves of a gate switch together, their copies' current reaches 1 uA this much earlier in drive,
+# at 1 V/ns as much earlier in time on a rising edge and later on a falling one
+BOTH_HALVES = 0.02 * np.log(2)
+
+
 @pytest.mark.parametrize("tie_edges, gap", [
-    (TIE_EDGES, 10005.5 - 10002.8),
-    ([10005.0, 29997.0, 34010.0], 30000.5 - 29999.8),
+    (TIE_EDGES, 10005.5 - 10002.8 - 2 * BOTH_HALVES),
+    ([10005.0, 29997.0, 34010.0], 30000.5 - 29999.8 - 2 * BOTH_HALVES),
 ])
 def test_abort_break_before_make_has_no_overlap(tie_edges, gap, tmp_path):
     values = figures("abort", abort.abort, abort_case(tmp_path, tie_edges=tie_edges))
@@ -375,8 +429,8 @@ def test_abort_break_before_make_has_no_overlap(tie_edges, gap, tmp_path):
 
 
 @pytest.mark.parametrize("changes, overlap", [
-    ({"tie_bar_edges": [9999.5, 29990.0, 34010.0]}, 10002.8 - 10000.0),
-    ({"shunt_bar_edges": [10000.0, 29990.0, 34000.0]}, 29992.8 - 29990.5),
+    ({"tie_bar_edges": [9999.5, 29990.0, 34010.0]}, 10002.8 + BOTH_HALVES - 10000.0),
+    ({"shunt_bar_edges": [10000.0, 29990.0, 34000.0]}, 29992.8 + BOTH_HALVES - 29990.5),
 ])
 def test_abort_overlap_through_either_p_half(changes, overlap, tmp_path):
     values = figures("abort", abort.abort, abort_case(tmp_path, **changes))
@@ -393,9 +447,16 @@ def test_abort_gates_that_never_switch_fail(tmp_path):
 PHASE_ENDS = [(10, 15), (20, 25), (30, 35), (40, 45), (60, 65)]
 
 
-def failsafe_record(path, gain_errors, test_lines=(), selected=("sh", "tie", "ladder", "sel3")):
+ON_CURRENT = 5e-3
+OFF_CURRENT = 1e-10
+SWITCH_CURRENTS = {"tie": "i_tie", "ladder": "i_ladder", "sel0": "i_tap1", "sel1": "i_tap2", "sel2": "i_tap3",
+                   "sel3": "i_tap4"}
+
+
+def failsafe_record(path, gain_errors, test_lines=(), selected=("sh", "tie", "ladder", "sel3"), leaking=None):
     """test_lines: (gate, phase) pairs whose line sits in its test state through that phase;
-    selected: gates in test state from 49 us to 53 us, the tap selected before VDDD is lost."""
+    selected: gates in test state from 49 us to 53 us, the tap selected before VDDD is lost;
+    leaking: (gate, phase, current), a switch carrying that current through that phase."""
     time = np.arange(0.0, 65.0001, 0.02)
     points = [(0.0, 0.1)]
     for plus_end, minus_end in PHASE_ENDS:
@@ -415,11 +476,14 @@ def failsafe_record(path, gain_errors, test_lines=(), selected=("sh", "tie", "la
         for line, line_phase in test_lines:
             if line == gate:
                 test |= phase == line_phase
-        on = test != (gate == "sh")
-        name = {"sh": "sh_on", "tie": "tie_on"}.get(gate, gate)
-        bar = {"sh": "sh_onb", "tie": "tie_onb", "ladder": "ladderb"}.get(gate, gate.replace("sel", "selb"))
-        vectors[f"v(xdut.{name})"] = np.where(on, 3.3, 0.0)
-        vectors[f"v(xdut.{bar})"] = np.where(on, 0.0, 3.3)
+        if gate == "sh":
+            vectors["v(xdut.sh_on)"] = np.where(test, 0.0, 3.3)
+            vectors["v(xdut.sh_onb)"] = np.where(test, 3.3, 0.0)
+            continue
+        current = np.where(test, ON_CURRENT, OFF_CURRENT)
+        if leaking is not None and leaking[0] == gate:
+            current = np.where(phase == leaking[1], leaking[2], current)
+        vectors[SWITCH_CURRENTS[gate]] = current
     write_raw(path, "Transient Analysis", vectors)
 
 
@@ -444,6 +508,13 @@ def test_failsafe_counts_lines_left_in_test(tmp_path):
     values = figures("failsafe", failsafe.failsafe, case)
     assert values["gates_on"] == 2
     assert values["lines_stuck"] == 2
+
+
+@pytest.mark.parametrize("current, counted", [(20e-6, 1), (0.5e-6, 0)])
+def test_failsafe_switch_counted_on_by_its_current(current, counted, tmp_path):
+    values = figures("failsafe", failsafe.failsafe, failsafe_case(tmp_path, leaking=("sel2", 1, current)))
+    assert values["gates_on"] == counted
+    assert values["lines_stuck"] == 0
 
 
 @pytest.mark.parametrize("selected", [("sh", "tie", "ladder"), ("sh", "tie", "ladder", "sel3", "sel1")])
@@ -533,8 +604,8 @@ def test_offset_wrong_selection_fails(changes, problem, tmp_path):
 
 @pytest.mark.parametrize("name, make_case, vector, asked", [
     ("startup", lambda path: startup_case("startup", path), "i(injector)", "i(injector)"),
-    ("abort", abort_case, "v(xdut.tie_onb)", "xdut.tie_onb"),
-    ("failsafe", failsafe_case, "v(xdut.selb2)", "xdut.selb2"),
+    ("abort", abort_case, "i_tie", "i_tie"),
+    ("failsafe", failsafe_case, "i_tap3", "i_tap3"),
     ("offset", offset_case, "v(xdut.test)", "xdut.test"),
 ])
 def test_transient_post_bad_raw_file_fails(name, make_case, vector, asked, tmp_path):

@@ -142,8 +142,9 @@ def test_non_finite_binary_value_fails(tmp_path):
 
 def test_scalar_made_by_let_is_one_value():
     plot = rawfile.read_one(os.path.join(CASES, "openloop", "ol_coarse_0.20.raw"), "AC")
-    assert plot.names == ["frequency", "a", "vcm"]
-    assert plot.lengths == [29, 29, 1]
+    assert plot.names[:3] == ["frequency", "a", "vcm"]
+    assert plot.lengths[:3] == [29, 29, 1]
+    assert plot.real_vector("dc_shunt") == pytest.approx([(11 * 0.2 - 1.2) / 10], abs=1e-12)
     assert plot.real_vector("vcm") == pytest.approx([0.2], abs=0)
     assert len(plot.vector("a")) == 29
 

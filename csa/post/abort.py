@@ -1,10 +1,13 @@
 import os
 
+import numpy as np
+
 from csa import measure, rawfile
 from csa.post import report
 
-# a gate half counts as conducting once its gate is this far from the off rail
-GATE_DRIVE_V = 0.5
+# a gate conducts above this current with the whole supply across it
+CONDUCTING_A = 1e-6
+FLOOR_A = 1e-30
 
 # the supply is up and every latch has settled
 START = 2e-6
@@ -12,10 +15,10 @@ START = 2e-6
 SWITCHINGS = 2
 
 
-def conduction(plot, time, on, on_bar):
-    """Positive while either half of a gate pair conducts."""
-    margin = measure.conduction_margin(report.along(plot, "vdd"), report.along(plot, on), report.along(plot, on_bar),
-                                       GATE_DRIVE_V)
+def conduction(plot, time, current):
+    """Intervals where a gate's copies carry more than CONDUCTING_A. The edges are interpolated on the
+    current's logarithm, which is near linear in time through the threshold region."""
+    margin = np.log10(np.maximum(report.along(plot, current), FLOOR_A) / CONDUCTING_A)
     return measure.positive_intervals(time, margin, START)
 
 
@@ -25,8 +28,8 @@ def abort(folder):
     time = plot.real_vector("time")
 
     try:
-        shunt = conduction(plot, time, "xdut.sh_on", "xdut.sh_onb")
-        tie = conduction(plot, time, "xdut.tie_on", "xdut.tie_onb")
+        shunt = conduction(plot, time, "i_shunt")
+        tie = conduction(plot, time, "i_tie")
         for name, intervals in (("shunt", shunt), ("tie", tie)):
             if len(intervals) < SWITCHINGS:
                 raise measure.MeasurementError(

@@ -9,34 +9,33 @@ NOMINAL_GAIN = 10.0
 WINDOW = 0.5e-6
 SHORTEST_PLATEAU = 1e-6
 
-# a switch half counts as on once its gate is this far from the off rail
+# the shunt gate counts as not fully on once either gate line is this far from its on rail
 GATE_DRIVE_V = 0.5
+
+# a tie, tap or ladder switch conducts above this current with the whole supply across it
+CONDUCTING_A = 1e-6
 
 # normal-mode phases: VDDD absent at power-up, on, off again, back at its low end; then lost during a tap
 PHASES = 5
 
-GATES = {
-    "shunt_open": ("xdut.sh_on", "xdut.sh_onb"),
-    "tie_closed": ("xdut.tie_on", "xdut.tie_onb"),
-    "ladder_on": ("xdut.ladder", "xdut.ladderb"),
-    "tap1_closed": ("xdut.sel0", "xdut.selb0"),
-    "tap2_closed": ("xdut.sel1", "xdut.selb1"),
-    "tap3_closed": ("xdut.sel2", "xdut.selb2"),
-    "tap4_closed": ("xdut.sel3", "xdut.selb3"),
+SWITCHES = {
+    "tie_closed": "i_tie",
+    "ladder_on": "i_ladder",
+    "tap1_closed": "i_tap1",
+    "tap2_closed": "i_tap2",
+    "tap3_closed": "i_tap3",
+    "tap4_closed": "i_tap4",
 }
 SELECTED = ("shunt_open", "tie_closed", "ladder_on", "tap4_closed")
 
 
 def line_states(plot):
-    """Each control line in its test state: a tie, tap or ladder switch on, or a shunt gate not fully on."""
+    """Each control line in its test state: a tie, tap or ladder switch conducting, or a shunt gate not fully on."""
     supply = report.along(plot, "vdd")
-    states = {}
-    for line, (gate, gate_bar) in GATES.items():
-        on, on_bar = report.along(plot, gate), report.along(plot, gate_bar)
-        if line == "shunt_open":
-            states[line] = (on < supply - GATE_DRIVE_V) | (on_bar > GATE_DRIVE_V)
-        else:
-            states[line] = measure.conduction_margin(supply, on, on_bar, GATE_DRIVE_V) > 0
+    on, on_bar = report.along(plot, "xdut.sh_on"), report.along(plot, "xdut.sh_onb")
+    states = {"shunt_open": (on < supply - GATE_DRIVE_V) | (on_bar > GATE_DRIVE_V)}
+    for line, current in SWITCHES.items():
+        states[line] = report.along(plot, current) > CONDUCTING_A
     return states
 
 

@@ -9,6 +9,11 @@ vdiff diff_src 0 pwl(0 0.01 20u 0.01 21u 0.05 41u 0.05 42u 0.01 62u 0.01 63u 0.0
 vref ref 0 dc 1.25
 binp inp 0 v = {v(cm_src) + 0.45*v(diff_src)}
 binn inn 0 v = {v(cm_src) - 0.45*v(diff_src)}
+* p pair headroom 200 mV on mp1 and 195 mV on mp2 on the lowest plateau (0.5 V, 0.01), more on the others
+bvsd1 vsd_mp1 0 v = {0.25 + 0.1*v(cm_src)}
+bvsd2 vsd_mp2 0 v = {0.24 + 0.1*v(cm_src) + 0.5*v(diff_src)}
+vvdsat1 vdsat_mp1 0 0.1
+vvdsat2 vdsat_mp2 0 0.1
 * 3 mV of offset, which the slope must not see
 bamp amp 0 v = {v(ref) + 0.003 + gain(v(cm_src))*(v(inp) - v(inn))}
 rout amp out 1k
@@ -17,6 +22,6 @@ cout out 0 1n
 .control
 set num_threads=1
 tran 0.1u 125u 0 0.5u
-write function.raw v(out) v(ref) v(inp) v(inn) v(cm_src) v(diff_src)
+write function.raw v(out) v(ref) v(inp) v(inn) v(cm_src) v(diff_src) v(vsd_mp1) v(vdsat_mp1) v(vsd_mp2) v(vdsat_mp2)
 .endc
 .end
