@@ -9,25 +9,29 @@ from csa.post import offset, sequence
 from raw_writer import write_raw
 from test_post import ROOT, cut_tail, edit, fails, figures, loaded_tap, run_post
 
-# the sequencer's own schedule at 1 MHz: open at 7.5 us, tap i from 11.5 + 21 i us for 20 us,
-# its strobe the last 4 us, close at 95.5 us and normal mode from 96.5 us
+# the sequencer's own schedule at 1 MHz with the bench's 40 us hold: open at 7.5 us, tap i from
+# 11.5 + 61 i us for 60 us, its strobe from 16 us into the tap to its end, close at 255.5 us and
+# normal mode from 256.5 us
 OPEN = 7.5
 FIRST_TAP = 11.5
-TAP_PERIOD = 21.0
-CLOSE = 95.5
-DONE = 96.5
+HOLD = 40.0
+TAP_PERIOD = 21.0 + HOLD
+CLOSE = FIRST_TAP + 4 * TAP_PERIOD - 1
+DONE = CLOSE + 1
 RAIL = 3.299
+EXTRA = 270.0
 
-# a strobe's edges interpolate half a step outside its samples, and the post trims 50 ns off each,
-# so its window runs from 3.975 us to 0.075 us before the tap's end
-WINDOW_MIDDLE = 2.025
+# a strobe's edges interpolate half a step outside its samples, and the post trims 50 ns off each, so its
+# reading window runs from 16.025 us to 19.925 us into the tap, with its middle 17.975 us in
+WINDOW_MIDDLE = 17.975
 
 
-def sequence_record(path, offsets_mv, node_errors_mv, slopes=(0, 0, 0, 0), strobed=(0, 1, 2, 3), extra=None):
+def sequence_record(path, offsets_mv, node_errors_mv, slopes=(0, 0, 0, 0), shifts=(0, 0, 0, 0),
+                    strobed=(0, 1, 2, 3), extra=None, hold=HOLD):
     """Write a run of the sequence in which each strobe reads its offset with OUT drifting by slope mV/us
-    through its middle, and the test node lies node_error mV off its tap's loaded value; extra is
-    (strobe start, taps) of one more strobe."""
-    time = np.round(np.arange(0, 2401) * 0.05, 6)
+    through its reading window, then stepping to shift mV below its offset for the rest of the hold, and the test node lies
+    node_error mV off its tap's loaded value; extra is (strobe start, taps) of one more strobe."""
+    time = np.round(np.arange(0, 6601) * 0.05, 6)
     supply = np.minimum(time, 1.0) * 3.3
     reference = np.full(time.size, 1.2)
     output = np.full(time.size, RAIL)
@@ -36,19 +40,20 @@ def sequence_record(path, offsets_mv, node_errors_mv, slopes=(0, 0, 0, 0), strob
     selects = [np.zeros(time.size) for _ in range(4)]
     for index in range(4):
         start = FIRST_TAP + TAP_PERIOD * index
-        end = start + 20
+        end = start + 20 + hold
         during = (time >= start) & (time < end)
         selects[index][during] = 3.3
-        middle = end - WINDOW_MIDDLE
-        output[during] = 1.2 + 11e-3 * (offsets_mv[index] + slopes[index] * (middle - time[during]))
+        drift = offsets_mv[index] + slopes[index] * (start + WINDOW_MIDDLE - time[during])
+        held = time[during] >= start + 20
+        output[during] = 1.2 + 11e-3 * np.where(held, offsets_mv[index] - shifts[index], drift)
         test[during] = loaded_tap(3.3, 1.2, offset.TAP_UNITS[index]) + node_errors_mv[index] * 1e-3
         if index in strobed:
-            strobe[(time >= end - 4) & (time < end)] = 1.2
+            strobe[(time >= start + 16) & (time < end)] = 1.2
     testing = (time >= OPEN) & (time < DONE)
     tied = (time >= FIRST_TAP) & (time < CLOSE)
     if extra is not None:
         start, taps = extra
-        during = (time >= start) & (time < start + 4)
+        during = (time >= start) & (time < start + 4 + hold)
         strobe[during] = 1.2
         testing |= during
         tied |= during
@@ -68,25 +73,37 @@ def sequence_case(tmp_path, offsets_mv=(1.5, -2.5, 0.7, 3.1), node_errors_mv=(4.
     return folder
 
 
-def reading_error(slope):
+def flatness(slope):
     """The middle of the window lies 1.45 us before the middle of its last microsecond."""
     return slope * 1.45
 
 
-@pytest.mark.parametrize("node_errors_mv, slopes, node_worst, slope_worst", [
-    ((4.0, -1.0, 2.0, -0.5), (0.2, -0.05, 0.1, 0.02), 4.0, 0.2),
-    ((0.5, -1.0, 2.0, -7.5), (0.02, 0.1, -0.05, -0.3), 7.5, -0.3),
+@pytest.mark.parametrize("node_errors_mv, slopes, shifts, node_worst, slope_worst, shift_worst", [
+    ((4.0, -1.0, 2.0, -0.5), (0.2, -0.05, 0.1, 0.02), (0.3, -0.1, 0.05, 0.0), 4.0, 0.2, 0.3),
+    ((0.5, -1.0, 2.0, -7.5), (0.02, 0.1, -0.05, -0.3), (0.0, 0.05, 0.1, -0.6), 7.5, -0.3, -0.6),
 ])
-def test_sequence_reads_each_strobe(node_errors_mv, slopes, node_worst, slope_worst, tmp_path):
-    case = sequence_case(tmp_path, node_errors_mv=node_errors_mv, slopes=slopes)
+def test_sequence_reads_each_strobe(node_errors_mv, slopes, shifts, node_worst, slope_worst, shift_worst, tmp_path):
+    case = sequence_case(tmp_path, node_errors_mv=node_errors_mv, slopes=slopes, shifts=shifts)
     values = figures("sequence", sequence.sequence, case)
     assert values["strobes"] == 4
     assert values["taps"] == 4
     for number, expected in enumerate((1.5, -2.5, 0.7, 3.1), start=1):
         assert values[f"reading{number}_mv"] == pytest.approx(expected, abs=1e-6)
+        assert values[f"settled{number}_mv"] == pytest.approx(expected - shifts[number - 1], abs=1e-6)
     assert values["node_error_mv"] == pytest.approx(node_worst, abs=1e-6)
-    assert values["reading_error_mv"] == pytest.approx(abs(reading_error(slope_worst)), abs=1e-6)
+    assert values["reading_error_mv"] == pytest.approx(abs(shift_worst), abs=1e-6)
+    assert values["flatness_mv"] == pytest.approx(abs(flatness(slope_worst)), abs=1e-6)
     assert values["rail_mv"] == pytest.approx(1e3 * (3.3 - RAIL), abs=1e-6)
+
+
+def test_sequence_slow_tail_fails_the_reading_but_not_the_flatness(tmp_path):
+    values = figures("sequence", sequence.sequence, sequence_case(tmp_path, shifts=(0.5, 0, 0, 0)))
+    assert values["reading_error_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert values["flatness_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sequence_without_a_hold_fails(tmp_path):
+    fails(run_post("sequence", folder=sequence_case(tmp_path, hold=10.0)), "strobe 1 lasts 14 us, which leaves no hold")
 
 
 def test_sequence_counts_a_missing_strobe(tmp_path):
@@ -97,14 +114,14 @@ def test_sequence_counts_a_missing_strobe(tmp_path):
 
 
 def test_sequence_counts_a_fifth_strobe(tmp_path):
-    values = figures("sequence", sequence.sequence, sequence_case(tmp_path, extra=(110.0, (0,))))
+    values = figures("sequence", sequence.sequence, sequence_case(tmp_path, extra=(EXTRA, (0,))))
     assert values["strobes"] == 5
     assert values["taps"] == 4
 
 
 @pytest.mark.parametrize("taps", [(), (0, 2)])
 def test_sequence_strobe_without_one_tap_fails(taps, tmp_path):
-    fails(run_post("sequence", folder=sequence_case(tmp_path, extra=(110.0, taps))),
+    fails(run_post("sequence", folder=sequence_case(tmp_path, extra=(EXTRA, taps))),
           "strobe 5 does not come with one tap selected alone")
 
 
