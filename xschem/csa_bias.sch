@@ -112,34 +112,3 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l65 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2380 0 0 0 {name=l66 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2420 30 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 2700 -380 0 0 0.2 0.2 {}
-C {capa.sym} 2700 -300 0 0 {name=CW1 value=20f m=1}
-C {lab_pin.sym} 2700 -330 0 0 {name=l69 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2700 -270 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 -300 0 0 {name=CW2 value=20f m=1}
-C {lab_pin.sym} 2800 -330 0 0 {name=l71 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2800 -270 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {capa.sym} 2900 -300 0 0 {name=CW3 value=20f m=1}
-C {lab_pin.sym} 2900 -330 0 0 {name=l73 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 2900 -270 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {capa.sym} 3000 -300 0 0 {name=CW4 value=20f m=1}
-C {lab_pin.sym} 3000 -330 0 0 {name=l75 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 3000 -270 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {capa.sym} 2700 -100 0 0 {name=CW5 value=5f m=1}
-C {lab_pin.sym} 2700 -130 0 0 {name=l77 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 2700 -70 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {capa.sym} 2800 -100 0 0 {name=CW6 value=5f m=1}
-C {lab_pin.sym} 2800 -130 0 0 {name=l79 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 2800 -70 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {capa.sym} 2900 -100 0 0 {name=CW7 value=5f m=1}
-C {lab_pin.sym} 2900 -130 0 0 {name=l81 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2900 -70 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {capa.sym} 3000 -100 0 0 {name=CW8 value=5f m=1}
-C {lab_pin.sym} 3000 -130 0 0 {name=l83 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 3000 -70 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {capa.sym} 3100 -100 0 0 {name=CW9 value=5f m=1}
-C {lab_pin.sym} 3100 -130 0 0 {name=l85 sig_type=std_logic lab=S}
-C {lab_pin.sym} 3100 -70 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {capa.sym} 3200 -100 0 0 {name=CW10 value=5f m=1}
-C {lab_pin.sym} 3200 -130 0 0 {name=l87 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3200 -70 0 0 {name=l88 sig_type=std_logic lab=VSS}

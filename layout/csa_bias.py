@@ -1,0 +1,276 @@
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import VIA_PAD, Canvas  # noqa: E402
+
+canvas = Canvas("csa_bias")
+
+GAP = 0.6
+TRACK = 0.6
+PITCH = 0.9
+TIE = 1.0
+TIE_GAP = 0.8
+SPINE = 0.4
+POWER_SPINE = 1.2
+WELL_GAP = 3.0
+
+# Metal3 spines in one channel on the left, nearest first; every net is labelled, so that benches
+# can probe the inner nets of the extracted cell by their schematic names
+CHANNEL = ["VSS", "VDD", "VBP", "NA", "RS", "VBN", "VCN", "VCP", "Q", "S", "SP", "SU"]
+spines = {}
+x = -2.0
+for net in CHANNEL:
+    spine_width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
+    spines[net] = x - spine_width / 2
+    x -= spine_width + 0.3
+reached = {}
+
+
+class Unit:
+    """One PCell of a row: its strips' nets from the left, and its gate's net (None for a dummy)."""
+
+    def __init__(self, cell, strips, gate):
+        self.cell = cell
+        self.strips = strips
+        self.gate = gate
+
+
+def mos(kind, finger, length, fingers, drain, gate, source):
+    cell = canvas.variant(kind, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
+    return Unit(cell, [source if i % 2 == 0 else drain for i in range(fingers + 1)], gate)
+
+
+def dummy(kind, finger, length, rail=None):
+    rail = rail or ("VDD" if kind == "pmosHV" else "VSS")
+    return Unit(canvas.variant(kind, w=f"{2 * finger:g}u", l=f"{length:g}u", ng=2), [rail] * 3, None)
+
+
+def to_spine(net, y, x):
+    """Metal2 from x to the net's spine at height y."""
+    spine = spines[net]
+    canvas.track(y, spine - VIA_PAD / 2, x + VIA_PAD / 2, TRACK)
+    canvas.via2(spine, y)
+    reached.setdefault(net, []).append(y)
+
+
+def strip_tracks(units):
+    return list(dict.fromkeys(net for unit in units for net in unit.strips))
+
+
+def depth(units):
+    """Height a row needs below its Activ for strip tracks that do not fit over the shortest device."""
+    nets = strip_tracks(units)
+    height = min(unit.cell.dbbox_per_layer(canvas.layer("Activ")).height() for unit in units)
+    if len(nets) == 1 or (height - 0.6) / (len(nets) - 1) >= PITCH:
+        return 0.4
+    return 0.4 + len(nets) * PITCH
+
+
+def row(units, floor, left=0.0):
+    """Places units side by side above floor, straps their strips and gates to the spines;
+    returns the devices and the row's top edge."""
+    bottom = floor + TIE_GAP + depth(units)
+    devices = canvas.row([unit.cell for unit in units], left, bottom, GAP)
+    nets = strip_tracks(units)
+    height = min(device.activ.height() for device in devices)
+    if depth(units) > 0.4:
+        heights = {net: bottom - 0.7 - PITCH * index for index, net in enumerate(nets)}
+    elif len(nets) == 1:
+        heights = {nets[0]: bottom + height / 2}
+    else:
+        heights = {net: bottom + 0.3 + index * (height - 0.6) / (len(nets) - 1) for index, net in enumerate(nets)}
+    heights = {net: round(y, 2) for net, y in heights.items()}
+
+    # strips, run out below Activ where the tracks lie there
+    right = {}
+    for device, unit in zip(devices, units):
+        for x, net in zip(device.strips, unit.strips):
+            y = heights[net]
+            if y < bottom:
+                canvas.box("Metal1", x - 0.08, y - VIA_PAD / 2, x + 0.08, bottom)
+            canvas.via(x, y)
+            right[net] = max(right.get(net, x), x)
+    for net, x in right.items():
+        to_spine(net, heights[net], x)
+
+    # gates above the tallest device, dummies tied to their middle strip
+    top = max(device.activ.top for device in devices)
+    gates = [net for net in dict.fromkeys(unit.gate for unit in units) if net]
+    gate_heights = {net: top + 1.2 + PITCH * index for index, net in enumerate(gates)}
+    right = {}
+    for device, unit in zip(devices, units):
+        contact = canvas.gate_stub(device, "top")
+        if unit.gate is None:
+            canvas.gate_to_strip(device, contact)
+        else:
+            canvas.riser(*contact, gate_heights[unit.gate])
+            right[unit.gate] = max(right.get(unit.gate, contact[0]), contact[0])
+    for net, x in right.items():
+        to_spine(net, gate_heights[net], x)
+    return devices, max([top + 0.9] + [y + TRACK / 2 for y in gate_heights.values()])
+
+
+def tie(kind, net, floor, right):
+    """A tie strip from the left edge to right, strapped to its net's spine with a via every 5 um."""
+    bottom = floor + TIE_GAP
+    canvas.place(canvas.variant(kind, w=f"{right:.2f}u", l=f"{TIE:g}u"), 0.0, bottom)
+    y = bottom + TIE / 2
+    vias = [0.5 + 5.0 * index for index in range(int((right - 1.0) // 5.0) + 1)]
+    for x in vias:
+        canvas.via(x, y)
+    to_spine(net, y, vias[-1])
+    return bottom + TIE
+
+
+def span(units):
+    return canvas.row_width([unit.cell for unit in units], GAP)
+
+
+def block(kind, net, rows, floor):
+    """Rows each above a tie, with a last tie on top; returns the block's right edge and the last tie's top."""
+    right = max(span(units) for units in rows)
+    floor = tie(kind, net, floor, right)
+    for units in rows:
+        devices, top = row(units, floor)
+        if kind == "ntap1":
+            canvas.box("pSD", -0.18, devices[0].activ.bottom - 0.4, devices[-1].activ.right + 0.18, top)
+        floor = tie(kind, net, top, right)
+    return right, floor
+
+
+def well(kind, net, rows, floor):
+    """A block of PMOS rows in an NWell of its own, tied to net; returns its right edge and top."""
+    well_bottom = floor + WELL_GAP
+    right, top = block(kind, net, rows, well_bottom + 1.0 - TIE_GAP)
+    canvas.box("NWell", -1.0, well_bottom, right + 1.0, top + 1.0)
+    return right, top + 1.0
+
+
+# resistors, every unit 1 um wide and standing on one foot line: R1 between dummies, the divider RA over
+# RB as three units each, R3 as six units, each chain's units joined head to head and foot to foot
+# unit lengths on the 5 nm grid, RA, RB and R3 within 0.01 um of the schematic's sums
+R1 = 53.9
+RA = 52.665
+R3 = 56.665
+RESISTOR_PITCH = 2.0
+# the PCell's contact heads lie 0.27 um beyond either end of a 1 um wide body
+HEAD = 0.27
+resistors = [("dummy", R1), ("R1", R1), ("dummy", R1)] + [("RA", RA)] * 3 + [("RB", RA)] * 3 \
+    + [("R3", R3)] * 6 + [("dummy", R1)]
+foot = 2.6
+body_bottom = foot + HEAD
+head_top = body_bottom + max(length for _, length in resistors) + HEAD
+foot_tracks = {"VSS": foot - 1.4, "S": foot - 2.3}
+head_tracks = {net: head_top + 1.4 + PITCH * index for index, net in enumerate(("VSS", "RS", "Q", "VDD", "SP"))}
+ends = []
+for index, (name, length) in enumerate(resistors):
+    left = index * RESISTOR_PITCH
+    cell = canvas.variant("rppd", w="1u", l=f"{length:g}u", b=0)
+    canvas.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(left, body_bottom)))
+    ends.append((left + 0.5, body_bottom + length + HEAD))
+resistor_right = len(resistors) * RESISTOR_PITCH
+
+
+def to_head_track(x, head, net):
+    canvas.box("Metal1", x - VIA_PAD / 2, head - VIA_PAD / 2, x + VIA_PAD / 2, head_tracks[net])
+    canvas.via(x, head_tracks[net])
+
+
+def to_foot_track(x, net):
+    canvas.box("Metal1", x - VIA_PAD / 2, foot_tracks[net], x + VIA_PAD / 2, foot + VIA_PAD / 2)
+    canvas.via(x, foot_tracks[net])
+
+
+def join(first, second, at_head):
+    (x, head), (x_next, head_next) = ends[first], ends[second]
+    y = head if at_head else foot
+    canvas.box("Metal1", x - VIA_PAD / 2, y - VIA_PAD / 2, x_next + VIA_PAD / 2, y + VIA_PAD / 2)
+
+
+# dummies shorted to VSS at both ends, R1 from RS down to VSS
+for index, (name, _) in enumerate(resistors):
+    if name == "dummy":
+        to_head_track(*ends[index], "VSS")
+        to_foot_track(ends[index][0], "VSS")
+to_head_track(*ends[1], "RS")
+to_foot_track(ends[1][0], "VSS")
+
+# RA from Q down to S, RB from S up to VSS, S taken at the joint of their feet
+chain = [index for index, (name, _) in enumerate(resistors) if name in ("RA", "RB")]
+to_head_track(*ends[chain[0]], "Q")
+for position, (first, second) in enumerate(zip(chain, chain[1:])):
+    join(first, second, at_head=position % 2 == 1)
+to_foot_track(ends[chain[2]][0], "S")
+to_head_track(*ends[chain[-1]], "VSS")
+
+# R3 from VDD to SP
+chain = [index for index, (name, _) in enumerate(resistors) if name == "R3"]
+to_head_track(*ends[chain[0]], "VDD")
+for position, (first, second) in enumerate(zip(chain, chain[1:])):
+    join(first, second, at_head=position % 2 == 1)
+to_head_track(*ends[chain[-1]], "SP")
+
+for net, y in list(foot_tracks.items()) + list(head_tracks.items()):
+    to_spine(net, y, resistor_right - RESISTOR_PITCH / 2)
+transistors_bottom = max(head_tracks.values()) + 2.0
+
+# VBN diode MN3 and the VCP sink MN4, then the MN10 replica MNC over the divider's tap
+n_bias = [dummy("nmosHV", 4, 4),
+          mos("nmosHV", 4, 4, 2, "VBN", "VBN", "VSS"),    # MN3
+          mos("nmosHV", 4, 4, 2, "VCP", "VBN", "VSS"),    # MN4
+          mos("nmosHV", 4, 1, 3, "VCN", "VCN", "S"),      # MNC
+          dummy("nmosHV", 4, 1)]
+
+# core pair MN1 (A) : MN2 (B), 1 : 4 in two-finger units, common centroid over five rows
+core_a = mos("nmosHV", 10, 2, 2, "NA", "NA", "VSS")
+core_b = mos("nmosHV", 10, 2, 2, "VBP", "NA", "RS")
+core_dummy = dummy("nmosHV", 10, 2)
+CORE = ["BBABBBBABB", "BBBBAABBBB", "ABBBBBBBBA", "BBBBAABBBB", "BBABBBBABB"]
+core = [[core_dummy] + [core_a if unit == "A" else core_b for unit in pattern] + [core_dummy] for pattern in CORE]
+
+n_right, n_top = block("ptap1", "VSS", [n_bias] + core, transistors_bottom)
+
+# mirror MP1 (A) and MP2 (B) in an ABBA centre, the VBN source MP3 (C) around it; the VCN source MP4 (F)
+# and the p-pair replica's source MP4B (E) mirrored about the next row's centre
+mirror_a = mos("pmosHV", 4, 4, 2, "VBP", "VBP", "VDD")
+mirror_b = mos("pmosHV", 4, 4, 2, "NA", "VBP", "VDD")
+mirror_c = mos("pmosHV", 4, 4, 2, "VBN", "VBP", "VDD")
+mirror_e = mos("pmosHV", 4, 4, 2, "Q", "VBP", "VDD")
+mirror_f = mos("pmosHV", 4, 4, 2, "VCN", "VBP", "VDD")
+mirror_dummy = dummy("pmosHV", 4, 4)
+units = {"A": mirror_a, "B": mirror_b, "C": mirror_c, "E": mirror_e, "F": mirror_f}
+mirror = [[mirror_dummy] + [units[unit] for unit in pattern] + [mirror_dummy] for pattern in ("CABBAC", "EEEFFEEE")]
+
+# VCP diode MP6 from the drop of R3
+vcp = [dummy("pmosHV", 4, 1), mos("pmosHV", 4, 1, 6, "VCP", "VCP", "SP"), dummy("pmosHV", 4, 1)]
+
+p_right, p_top = well("ntap1", "VDD", mirror + [vcp], n_top)
+
+# p-pair replica MP5 in a well of its own on Q, 20 um fingers as the p pair, between dummies
+replica = [dummy("pmosHV", 20, 1, "Q"), mos("pmosHV", 20, 1, 15, "VSS", "VSS", "Q"), dummy("pmosHV", 20, 1, "Q")]
+q_right, q_top = well("ntap1", "Q", [replica], p_top)
+
+# start-up apart from the core, above a substrate tie of its own: release MNS, injector MNI, pull-up MPS
+startup_bottom = q_top + 6.0
+startup_n = [mos("nmosHV", 4, 4, 2, "SU", "VBN", "VSS"),     # MNS
+             mos("nmosHV", 2, 2, 1, "VBP", "SU", "VSS")]     # MNI
+s_right, s_top = block("ptap1", "VSS", [startup_n], startup_bottom)
+pull_up = [mos("pmosHV", 0.3, 60, 1, "SU", "VSS", "VDD")]    # MPS
+u_right, cell_top = well("ntap1", "VDD", [pull_up], s_top)
+
+# thick oxide over the transistors, none over the resistors
+right = max(n_right, p_right, q_right, s_right, u_right)
+canvas.box("ThickGateOx", -1.0, transistors_bottom, right + 2.0, cell_top + 1.0)
+
+# spines and labels
+for net, heights in reached.items():
+    spine_width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
+    canvas.box("Metal3", spines[net] - spine_width / 2, min(heights) - 0.2,
+               spines[net] + spine_width / 2, max(heights) + 0.2)
+for net in CHANNEL:
+    canvas.label("Metal2", net, spines[net], min(reached[net]))
+
+canvas.write(output)
