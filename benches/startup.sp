@@ -17,8 +17,16 @@ vcm cm_src 0 pwl(0 0 {ramp} {vdd/2})
 rwire cm_src inn 10m
 rshunt inp inn 0.1
 
+* the injector's and the core branch's currents from sense copies driven by their nets' voltages,
+* since the extracted bias cell renames its devices
+xs_mni s_mni_d s_mni_g 0 0 sg13_hv_nmos w=2u l=2u ng=1
+es_mni_d s_mni_d 0 xdut.vbp 0 1
+es_mni_g s_mni_g 0 xdut.xbias.su 0 1
+xs_r1 s_r1 0 0 rppd w=1u l=53.9u b=0
+es_r1 s_r1 0 xdut.xbias.rs 0 1
+
 .save v(vdd) v(xdut.xbias.rs) v(xdut.vbp) v(xdut.vbn) v(xdut.vcp) v(xdut.vcn)
-+ @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids] @n.xdut.xbias.xmni.nsg13_hv_nmos[ids]
++ @n.xs_mni.nsg13_hv_nmos[ids] i(es_r1)
 + @n.xdut.xopamp.xoutput.xmno.nsg13_hv_nmos[ids]
 .csparam ramp={ramp}
 .control
@@ -34,8 +42,8 @@ let vbn = v(xdut.vbn)
 let vcp = v(vdd) - v(xdut.vcp)
 let vcn = v(xdut.vcn)
 let output = @n.xdut.xopamp.xoutput.xmno.nsg13_hv_nmos[ids]
-let injector = @n.xdut.xbias.xmni.nsg13_hv_nmos[ids]
-let branch = @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids]
+let injector = @n.xs_mni.nsg13_hv_nmos[ids]
+let branch = -i(es_r1)
 settype current output injector branch
 write startup.raw v(vdd) core vbp vbn vcp vcn output injector branch
 .endc

@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from csa import measure, rawfile
-from csa.post import abort, failsafe, function, offset, openloop, report, stability, startup
+from csa.post import abort, bias_startup, failsafe, function, offset, openloop, report, stability, startup
 from raw_writer import write_raw
 from test_measure import two_pole_margin
 
@@ -317,6 +317,39 @@ def test_startup_line_that_never_settles_reads_the_whole_run(name, tmp_path):
     values = figures("startup", startup.startup, startup_case(name, tmp_path))
     assert values["settle_us"] == pytest.approx(24 - 2.7 / 3.3 * 1, rel=1e-4)
     assert values["settle_after_ramp_us"] == pytest.approx(24 - 0.99, rel=1e-4)
+
+
+# bias_startup: the same cases, read without the output stage's current
+
+def bias_startup_case(name, tmp_path):
+    folder = tmp_path / "bias_startup"
+    folder.mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "startup", f"{name}.raw"), folder / "bias_startup.raw")
+    return folder
+
+
+@pytest.mark.parametrize("name, slowest", [("startup", "vcn"), ("core", "core"), ("above", "vbn")])
+def test_bias_startup_reads_the_slowest_bias_line(name, slowest, tmp_path):
+    values = figures("bias_startup", bias_startup.bias_startup, bias_startup_case(name, tmp_path))
+    assert values["settle_us"] == pytest.approx(SETTLE_US, rel=1e-3)
+    assert values[f"settle_{slowest}_us"] == pytest.approx(SETTLE_US, rel=1e-3)
+    assert "settle_output_us" not in values
+    assert values["leak_pct"] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_bias_startup_leaves_the_output_stage_out(tmp_path):
+    values = figures("bias_startup", bias_startup.bias_startup, bias_startup_case("output", tmp_path))
+    assert values["settle_us"] == pytest.approx(FAST_US, rel=1e-3)
+
+
+@pytest.mark.parametrize("vector, asked", [("vcn", "vcn"), ("i(branch)", "i(branch)")])
+def test_bias_startup_bad_raw_file_fails(vector, asked, tmp_path):
+    folder = bias_startup_case("startup", tmp_path)
+    cut_tail(folder / "bias_startup.raw")
+    fails(run_post("bias_startup", folder=folder), "file truncated")
+    folder = bias_startup_case("startup", tmp_path / "second")
+    edit(folder / "bias_startup.raw", "Transient", **{vector: None})
+    fails(run_post("bias_startup", folder=folder), f"no vector '{asked}'")
 
 
 # abort: gate waveforms of known crossings, in ns, edges of 1 V/ns on a 3.3 V supply

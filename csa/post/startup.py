@@ -18,11 +18,15 @@ SIGNALS = {"core": ("v(core)", 5e-3), "vbp": ("vbp", 5e-3), "vbn": ("vbn", 5e-3)
 
 
 def startup(folder):
-    path = os.path.join(folder, "startup.raw")
+    return settling(os.path.join(folder, "startup.raw"), SIGNALS)
+
+
+def settling(path, signals):
+    """Settling of each line in signals and the injector's leak, from a start-up run."""
     plot = rawfile.read_one(path, "Transient")
     time = plot.real_vector("time")
     supply, injector, branch = (report.along(plot, name) for name in ("v(vdd)", "i(injector)", "i(branch)"))
-    lines = {name: report.along(plot, vector) for name, (vector, _) in SIGNALS.items()}
+    lines = {name: report.along(plot, vector) for name, (vector, _) in signals.items()}
 
     try:
         ramp_end = measure.rising_crossing(time, supply, RAMP_END_V)
@@ -32,7 +36,7 @@ def startup(folder):
         supply_final = measure.window_mean(time, supply, time[-1] - FINAL_WINDOW, time[-1])
         ramp_top = measure.rising_crossing(time, supply, RAMP_TOP * supply_final)
         settles, after_ramp = {}, {}
-        for name, (_, running) in SIGNALS.items():
+        for name, (_, running) in signals.items():
             values = lines[name]
             final = measure.window_mean(time, values, time[-1] - FINAL_WINDOW, time[-1])
             before = measure.window_mean(time, values, time[-1] - 2 * FINAL_WINDOW, time[-1] - FINAL_WINDOW)
