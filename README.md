@@ -80,7 +80,7 @@ The project adds rows of its own for the headroom and quiescent current of the a
 | gm_ratio | ≤ 1.26 | 1.240 (1.218 at best) | tt | extracted csa_gm | gmsweep |
 | fold_headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted csa_summing | headroom |
 
-Eight planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs: the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (gbw_ratio, and model_gbw_ratio through the model), the start-up injector cut (startup), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap), the sequencer's break cycle between taps removed (logic_bench) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
+Eight planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs: the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (gbw_ratio, and model_gbw_ratio through the model), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle in `signoff/core.toml`), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap), the sequencer's break cycle between taps removed (logic_bench) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
 
 Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet (the test sequencer, the Python model, the OpenROAD flow and their planted faults), is listed in `signoff/pending`, which CI prints.
 
@@ -112,7 +112,7 @@ Two commands, from a clone on a machine with the tools below:
 
 | cell | view | contents |
 |---|---|---|
-| csa_bias | xschem | beta multiplier (K = 4, weak inversion, rppd), start-up released by a copy of the core current, VBP, VBN, VCN from an MN10 replica on half a p-pair replica, VCP from a PTAT drop |
+| csa_bias | xschem, layout | beta multiplier (K = 4, weak inversion, rppd), start-up released by a copy of the core current, VBP, VBN, VCN from an MN10 replica on half a p-pair replica, VCP from a PTAT drop |
 | csa_gm | xschem, layout | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
 | csa_summing | xschem, layout | folded cascode with cascoded mirrors, n-pair loads mirrored into the bottom fold, degenerated mirror, floating class-AB control with its replica, the n side of both cascoded |
 | csa_output | xschem | class-AB output, Miller cap_cmim with zero-nulling rppd |
@@ -138,20 +138,23 @@ Ports of csa_top:
 
 ## Layout
 
-The core, csa_gm and csa_summing, is drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by both in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
+The core, csa_gm and csa_summing, and the bias cell csa_bias are drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`, `layout/csa_bias.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
 
 In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
 
 In csa_summing the top sources MP7/MP8 are common-centroid over six rows, with their bias diode taking one unit in the middle of each. The mirror MN11/MN12 is common-centroid over four rows, with its degeneration resistors RS1/RS2 beside it between shorted dummies, and the replica's six series units beside those. The n-pair loads MD1 to MD4 are interdigitated and mirrored about the row's centre, the cascodes are interdigitated pairs, and the floating source sits beside the class-AB control it copies, each n device between it and its cascode. PMOS rows share one VDD well with ntap1 strips, ptap1 strips run between the NMOS rows, and every net is strapped on Metal2 to a Metal3 spine in a channel on the left, where the ports are labelled.
 
+In csa_bias the beta multiplier's pair MN1 : MN2 is common-centroid over five rows of two-finger units with 10 µm fingers, 10 of MN1 among 40 of MN2 with a dummy at each row end. Its mirror MP1/MP2 is an ABBA centre flanked by the VBN source MP3, and the next row mirrors the VCN source MP4 and the p-pair replica's source MP4B about its centre, all from the same 4 µm unit. R1 stands between two dummy units that are shorted to VSS, beside the divider RA/RB and R3, all as series units 1 µm wide on one foot line. The VBN diode, the VCP sink and the MN10 replica MNC share one n row, the VCP diode MP6 sits in the VDD well, and the p-pair replica MP5 has a well of its own on Q. The start-up (pull-up, release device and injector) is placed about 7 µm above the rest with its own substrate tie and well. Every net, inner ones too, is labelled on its Metal3 spine, so that the benches can probe them in the extracted cell.
+
 | cell | area | wiring capacitance | figure |
 |---|---|---|---|
 | csa_gm | 18 431 µm² | 1069 fF | ![csa_gm](doc/layout_csa_gm.png) |
 | csa_summing | 29 184 µm² | 1966 fF | ![csa_summing](doc/layout_csa_summing.png) |
+| csa_bias | 27 480 µm² | 1054 fF | ![csa_bias](doc/layout_csa_bias.png) |
 
-The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs both cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates both extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
+The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs the three cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, the row bias_settle on the extracted csa_bias through the bias_startup bench, the planted substrate-tie fault, which LU.b flags on every n-pair unit, and the start-up cut fault. `signoff/senseamp.toml` simulates the three extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
 
-`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm and 13.9 µm in csa_summing, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm.
+`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm, 13.9 µm in csa_summing and 6.8 µm in csa_bias, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing and csa_bias, against 0.24 µm.
 
 ## Benches
 
@@ -176,6 +179,8 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | 92 s (149 s at ss_cold) |
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
+
+The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_startup`) ramps VDD from 0 V in 1 µs into the extracted csa_bias alone, loaded by copies of the tail, bias and cascode devices that its lines drive in csa_gm and csa_summing (drain, source and bulk on the rail, which loads a line at least as much as the device does) and 20 fF of distribution on each line. It gives bias_settle, the slowest of the core current, VBP, VBN, VCP and VCN to settle within 1 % after VDD reaches 2.7 V, in about 10 s a corner. Both start-up benches read the injector's and the core branch's currents from sense copies driven by their nets' voltages, since the extracted cell renames its devices.
 
 `make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 884 figures to their rows with 2 missed, both on the 100 µs ramp: the startup row's figure, counted from VDD reaching 2.7 V, reads 18.2 µs at tt and 18.6 µs at ff_hot, because the bias follows VDD until the ramp ends. That row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 2.0 µs over every crossing. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the class-AB control's at least 177 mV (ss_cold with bcs passives), the GBW ratio at most 1.272 (ss_cold with bcs passives), the GBW at least 2.60 MHz (ff_hot with wcs passives) and the phase margin at least 62.8° (ss_cold with bcs passives). At 3.6 V the lowest phase margin is 64.2° (ff at −40 °C).
 
