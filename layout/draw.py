@@ -142,3 +142,35 @@ class Canvas:
         for net, (left, right) in ends.items():
             self.track(tracks[net], left - VIA_PAD / 2, right + VIA_PAD / 2, width)
         return ends
+
+
+# upper metals, for the cap_cmim plates and the via stacks that reach them
+LAYERS.update({"Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)})
+
+VIA_PITCH = 0.5
+
+
+def stack(canvas, x, y, bottom, top, columns=2, rows=2):
+    """The kit's via_stack from layer bottom to layer top, centred at (x, y), columns by rows of vias
+    below Metal5 and one TopVia1."""
+    # the PCell compares its counts as numbers, so they are not passed as strings
+    cell = canvas.layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top,
+                                                               "vn_columns": columns, "vn_rows": rows})
+    canvas.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def place_turned(canvas, cell, x, y, layer="GatPoly"):
+    """Places cell turned a quarter to the left, the lower left corner of its box on layer at (x, y);
+    returns that box as placed."""
+    turned = cell.dbbox_per_layer(canvas.layer(layer)).transformed(pya.DTrans(pya.DTrans.R90))
+    shift = pya.DVector(x - turned.left, y - turned.bottom)
+    canvas.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R90, shift)))
+    return turned.moved(shift)
+
+
+def via_column(canvas, x, bottom, top):
+    """Vias up a source or drain strip from bottom to top, on a Metal1 bar over the strip."""
+    count = int((top - bottom - VIA_PAD) // VIA_PITCH) + 1
+    canvas.box("Metal1", x - VIA_PAD / 2, bottom, x + VIA_PAD / 2, top)
+    for index in range(count):
+        canvas.via(x, bottom + VIA_PAD / 2 + VIA_PITCH * index)

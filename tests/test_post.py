@@ -139,6 +139,21 @@ def test_stability_gives_the_two_pole_margins():
         margin, crossing = two_pole_margin(1000, 10e3, second_pole)
         assert values[f"pm_{position}_deg"] == pytest.approx(margin, abs=0.1)
         assert values[f"ugf_{position}_mhz"] == pytest.approx(crossing / 1e6, rel=3e-3)
+    assert values["pm_min_deg"] == values["pm_low_deg"]
+
+
+def test_stability_smallest_margin_in_either_order(tmp_path):
+    folder = copy_case("stability", tmp_path)
+    low, high = folder / "pm_low.raw", folder / "pm_high.raw"
+    os.rename(low, folder / "swap.raw")
+    os.rename(high, low)
+    os.rename(folder / "swap.raw", high)
+    values = figures("stability", stability.stability, folder)
+
+    smallest, _ = two_pole_margin(1000, 10e3, 5e6)
+    assert values["pm_high_deg"] == pytest.approx(smallest, abs=0.1)
+    assert values["pm_min_deg"] == values["pm_high_deg"]
+    assert values["pm_min_deg"] < values["pm_mid_deg"] < values["pm_low_deg"]
 
 
 def test_stability_wrong_sign_or_missing_loop_fails(tmp_path):

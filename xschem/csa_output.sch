@@ -22,12 +22,13 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {miller halves, 2.5 pF each, 5 pF sets GBW with gm_tot} 260 -80 0 0 0.2 0.2 {}
+T {bottom plates on OUT, whose 10 pF hides their substrate capacitance} 260 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CCP model=cap_cmim w=41.0e-6 l=41.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l9 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 300 30 0 0 {name=l10 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 300 -30 0 0 {name=l9 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 300 30 0 0 {name=l10 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CCN model=cap_cmim w=41.0e-6 l=41.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l11 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 500 30 0 0 {name=l12 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 500 -30 0 0 {name=l11 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 500 30 0 0 {name=l12 sig_type=std_logic lab=OUT}
 T {zero nulling, 5.8 kohm, a left-half-plane zero for the phase of the n-pair loads} 260 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RZP w=1e-6 l=22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l13 sig_type=std_logic lab=CP}
@@ -35,13 +36,3 @@ C {lab_pin.sym} 300 230 0 0 {name=l14 sig_type=std_logic lab=GP}
 C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=RZN w=1e-6 l=22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=l15 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 500 230 0 0 {name=l16 sig_type=std_logic lab=GN}
-T {estimated wire loads} 760 -80 0 0 0.2 0.2 {}
-C {capa.sym} 800 0 0 0 {name=CW1 value=50f m=1}
-C {lab_pin.sym} 800 -30 0 0 {name=l17 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 800 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {capa.sym} 900 0 0 0 {name=CW2 value=5f m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 0 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l21 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1000 30 0 0 {name=l22 sig_type=std_logic lab=VSS}

@@ -19,6 +19,7 @@ def stability(folder):
     margins = {position: loop_margin(os.path.join(folder, f"pm_{position}.raw")) for position in POSITIONS}
     figures = [(f"pm_{position}_deg", margins[position][0]) for position in POSITIONS]
     figures += [(f"ugf_{position}_mhz", margins[position][1] / 1e6) for position in POSITIONS]
+    figures.append(("pm_min_deg", min(margin for margin, _ in margins.values())))
     return figures
 
 
