@@ -2,8 +2,8 @@ import os
 
 import pya
 
-# wells, diffusion, poly, resistor bodies and the wiring metals; the rest only clutters a datasheet figure
-SHOWN = {(31, 0), (1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (19, 0), (30, 0)}
+# wells, diffusion, poly, resistor bodies, MIM and the wiring metals; the rest only clutters a datasheet figure
+SHOWN = {(31, 0), (1, 0), (5, 0), (128, 0), (36, 0), (8, 0), (10, 0), (19, 0), (30, 0)}
 WIDTH = 900
 
 view = pya.LayoutView()
