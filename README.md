@@ -103,7 +103,7 @@ Two commands, from a clone on a machine with the tools below:
 | ngspice 45 | every bench, with the kit's OSDI models, and d_cosim for the sequence bench |
 | Icarus Verilog 13 | the sequencer's self-checking bench (`make logic`) and its run inside ngspice through d_cosim |
 | OpenROAD flow scripts | the kit's stock flow for the sequencer (`flow/run.sh`, `make flow`), with Yosys and OpenROAD, under `$FLOW_HOME` |
-| KLayout 0.30 | draws csa_gm and csa_summing from the kit's PCells (`make layout`) and renders their figures (`make layout-png`) |
+| KLayout 0.30 | draws csa_gm, csa_summing and csa_output from the kit's PCells (`make layout`) and renders their figures (`make layout-png`) |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (sg13_hv MOS, rppd, cap_cmim, sg13g2_stdcell) |
 | Python 3.11 | numpy, scipy, pytest, matplotlib (for `csa/plots.py`) and the klayout module (for `layout/kit_rules.py`) from PyPI, pinned in `requirements.txt` |
@@ -115,7 +115,7 @@ Two commands, from a clone on a machine with the tools below:
 | csa_bias | xschem | beta multiplier (K = 4, weak inversion, rppd), start-up released by a copy of the core current, VBP, VBN, VCN from an MN10 replica on half a p-pair replica, VCP from a PTAT drop |
 | csa_gm | xschem, layout | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
 | csa_summing | xschem, layout | folded cascode with cascoded mirrors, n-pair loads mirrored into the bottom fold, degenerated mirror, floating class-AB control with its replica, the n side of both cascoded |
-| csa_output | xschem | class-AB output, Miller cap_cmim with zero-nulling rppd |
+| csa_output | xschem, layout | class-AB output, Miller cap_cmim with zero-nulling rppd |
 | csa_network | xschem | rppd difference network from one 5 kohm unit, always-on gates in R2 |
 | csa_ladder | xschem | 32 rppd units of 1 kohm between hv enable switches, taps at 1, 11, 21 and 31 units |
 | csa_tgate | xschem | hv transmission gate |
@@ -138,20 +138,23 @@ Ports of csa_top:
 
 ## Layout
 
-The core, csa_gm and csa_summing, is drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by both in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
+The core, csa_gm, csa_summing and csa_output, is drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`, `layout/csa_output.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
 
 In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
 
 In csa_summing the top sources MP7/MP8 are common-centroid over six rows, with their bias diode taking one unit in the middle of each. The mirror MN11/MN12 is common-centroid over four rows, with its degeneration resistors RS1/RS2 beside it between shorted dummies, and the replica's six series units beside those. The n-pair loads MD1 to MD4 are interdigitated and mirrored about the row's centre, the cascodes are interdigitated pairs, and the floating source sits beside the class-AB control it copies, each n device between it and its cascode. PMOS rows share one VDD well with ntap1 strips, ptap1 strips run between the NMOS rows, and every net is strapped on Metal2 to a Metal3 spine in a channel on the left, where the ports are labelled.
 
+In csa_output the p path lies left of a vertical axis and the n path is its mirror image on the right. MPO is a row of twelve two-finger units with 5 µm fingers between dummies in a VDD well over an ntap1 strip, and MNO a row of four such units between dummies above a ptap1 strip. Their sources run down on Metal1 to the tie strips, and every drain strip rises through six vias to one Metal2 band of 3.3 µm over both rows, which a Metal3 riser of 3 µm on the axis carries to the Miller capacitors. CCP and CCN are cap_cmim plates of 41 µm, and their bottom plates on Metal5 form one plate on OUT, whose 10 pF hides their capacitance to the substrate, so CP and CN see only the top plates. RZP and RZN lie along the axis below the capacitors, their CP and CN heads towards it, each joined by a via stack and a TopMetal1 strap to its top plate, and their far heads drop to the gate tracks of their rows. The capacitor's side is the constant MILLER at the top of the script.
+
 | cell | area | wiring capacitance | figure |
 |---|---|---|---|
 | csa_gm | 18 431 µm² | 1069 fF | ![csa_gm](doc/layout_csa_gm.png) |
 | csa_summing | 29 184 µm² | 1966 fF | ![csa_summing](doc/layout_csa_summing.png) |
+| csa_output | 5317 µm² | 111 fF | ![csa_output](doc/layout_csa_output.png) |
 
-The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs both cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates both extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
+The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs the three cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, the row output_pm, the smallest of the follower's three phase margins, on the extracted csa_output through the stability bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates the three extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
 
-`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm and 13.9 µm in csa_summing, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm.
+`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm, 13.9 µm in csa_summing and 6.0 µm in csa_output, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm; csa_output has no other metal within the rules' reach of a wide line.
 
 ## Benches
 
