@@ -103,7 +103,7 @@ Two commands, from a clone on a machine with the tools below:
 | ngspice 45 | every bench, with the kit's OSDI models, and d_cosim for the sequence bench |
 | Icarus Verilog 13 | the sequencer's self-checking bench (`make logic`) and its run inside ngspice through d_cosim |
 | OpenROAD flow scripts | the kit's stock flow for the sequencer (`flow/run.sh`, `make flow`), with Yosys and OpenROAD, under `$FLOW_HOME` |
-| KLayout 0.30 | draws csa_gm and csa_summing from the kit's PCells (`make layout`) and renders their figures (`make layout-png`) |
+| KLayout 0.30 | draws csa_gm, csa_summing and csa_output from the kit's PCells (`make layout`) and renders their figures (`make layout-png`) |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (sg13_hv MOS, rppd, cap_cmim, sg13g2_stdcell) |
 | Python 3.11 | numpy, scipy, pytest, matplotlib (for `csa/plots.py`) and the klayout module (for `layout/kit_rules.py`) from PyPI, pinned in `requirements.txt` |
@@ -115,7 +115,7 @@ Two commands, from a clone on a machine with the tools below:
 | csa_bias | xschem, layout | beta multiplier (K = 4, weak inversion, rppd), start-up released by a copy of the core current, VBP, VBN, VCN from an MN10 replica on half a p-pair replica, VCP from a PTAT drop |
 | csa_gm | xschem, layout | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
 | csa_summing | xschem, layout | folded cascode with cascoded mirrors, n-pair loads mirrored into the bottom fold, degenerated mirror, floating class-AB control with its replica, the n side of both cascoded |
-| csa_output | xschem | class-AB output, Miller cap_cmim with zero-nulling rppd |
+| csa_output | xschem, layout | class-AB output, Miller cap_cmim with zero-nulling rppd |
 | csa_network | xschem | rppd difference network from one 5 kohm unit, always-on gates in R2 |
 | csa_ladder | xschem | 32 rppd units of 1 kohm between hv enable switches, taps at 1, 11, 21 and 31 units |
 | csa_tgate | xschem | hv transmission gate |
@@ -138,7 +138,7 @@ Ports of csa_top:
 
 ## Layout
 
-The core, csa_gm and csa_summing, and the bias cell csa_bias are drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`, `layout/csa_bias.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
+The amplifier's cells csa_gm, csa_summing, csa_bias and csa_output are drawn by one KLayout script a cell (`layout/CELL.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
 
 In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
 
@@ -146,11 +146,14 @@ In csa_summing the top sources MP7/MP8 are common-centroid over six rows, with t
 
 In csa_bias the beta multiplier's pair MN1 : MN2 is common-centroid over five rows of two-finger units with 10 µm fingers, 10 of MN1 among 40 of MN2 with a dummy at each row end. Its mirror MP1/MP2 is an ABBA centre flanked by the VBN source MP3, and the next row mirrors the VCN source MP4 and the p-pair replica's source MP4B about its centre, all from the same 4 µm unit. R1 stands between two dummy units that are shorted to VSS, beside the divider RA/RB and R3, all as series units 1 µm wide on one foot line. The VBN diode, the VCP sink and the MN10 replica MNC share one n row, the VCP diode MP6 sits in the VDD well, and the p-pair replica MP5 has a well of its own on Q. The start-up (pull-up, release device and injector) is placed about 7 µm above the rest with its own substrate tie and well. Every net, inner ones too, is labelled on its Metal3 spine, so that the benches can probe them in the extracted cell.
 
+In csa_output the p path lies left of a vertical axis and the n path is its mirror image on the right. MPO is a row of twelve two-finger units with 5 µm fingers between dummies in a VDD well over an ntap1 strip, and MNO a row of four such units between dummies above a ptap1 strip. Their sources run down on Metal1 to the tie strips, and every drain strip rises through six vias to one Metal2 band of 3.3 µm over both rows, which a Metal3 riser of 3 µm on the axis carries to the Miller capacitors. CCP and CCN are cap_cmim plates of 41 µm, and their bottom plates on Metal5 form one plate on OUT, whose 10 pF hides their capacitance to the substrate, so CP and CN see only the top plates. RZP and RZN lie along the axis below the capacitors, their CP and CN heads towards it, each joined by a via stack and a TopMetal1 strap to its top plate, and their far heads drop to the gate tracks of their rows. The capacitor's side is the constant MILLER at the top of the script.
+
 | cell | area | wiring capacitance | figure |
 |---|---|---|---|
 | csa_gm | 18 431 µm² | 1069 fF | ![csa_gm](doc/layout_csa_gm.png) |
 | csa_summing | 29 184 µm² | 1966 fF | ![csa_summing](doc/layout_csa_summing.png) |
 | csa_bias | 27 480 µm² | 1054 fF | ![csa_bias](doc/layout_csa_bias.png) |
+| csa_output | 5317 µm² | 111 fF | ![csa_output](doc/layout_csa_output.png) |
 
 The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs the three cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, the row bias_settle on the extracted csa_bias through the bias_startup bench, the planted substrate-tie fault, which LU.b flags on every n-pair unit, and the start-up cut fault. `signoff/senseamp.toml` simulates the three extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
 
