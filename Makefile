@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; cat $@.log; exit 1; }
 
 # drawn cells, one KLayout script each placing the kit's PCells
-DRAWN := csa_gm csa_summing
+DRAWN := csa_gm csa_summing csa_network
 LAYOUTS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 # the kit's PCell library writes its modules to the temp folder under fixed names and deletes them,
 # so every KLayout run gets a temp folder of its own, or two runs side by side read each other's

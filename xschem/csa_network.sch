@@ -169,28 +169,3 @@ C {lab_pin.sym} 6080 30 0 1 {name=l102 sig_type=std_logic lab=REF}
 C {sg13g2_pr/rppd.sym} 6240 0 0 0 {name=R2N20 w=2u l=38.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6240 -30 0 1 {name=l103 sig_type=std_logic lab=am_19}
 C {lab_pin.sym} 6240 30 0 1 {name=l104 sig_type=std_logic lab=OUT}
-C {capa.sym} 0 300 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 0 270 0 1 {name=l105 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 0 330 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {capa.sym} 160 300 0 0 {name=CW2 m=1 value=20f}
-C {lab_pin.sym} 160 270 0 1 {name=l107 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 160 330 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {capa.sym} 320 300 0 0 {name=CW3 m=1 value=20f}
-C {lab_pin.sym} 320 270 0 1 {name=l109 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 320 330 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 300 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} 480 270 0 1 {name=l111 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 480 330 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {capa.sym} 640 300 0 0 {name=CW5 m=1 value=20f}
-C {lab_pin.sym} 640 270 0 1 {name=l113 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 640 330 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 300 0 0 {name=CW6 m=1 value=20f}
-C {lab_pin.sym} 800 270 0 1 {name=l115 sig_type=std_logic lab=AM}
-C {lab_pin.sym} 800 330 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 300 0 0 {name=CW7 m=1 value=5f}
-C {lab_pin.sym} 960 270 0 1 {name=l117 sig_type=std_logic lab=ap_gate}
-C {lab_pin.sym} 960 330 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 1120 300 0 0 {name=CW8 m=1 value=5f}
-C {lab_pin.sym} 1120 270 0 1 {name=l119 sig_type=std_logic lab=am_gate}
-C {lab_pin.sym} 1120 330 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {wire loads, 20 fF on ports, 5 fF inside} 0 360 0 0 0.2 0.2 {}
