@@ -48,11 +48,12 @@ for row, bottom in rows.items():
     for slot in range(-1, SLOTS + 1):
         canvas.top.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(PITCH * slot, bottom)))
 
-# track heights of each arm; where both arms share a channel, the arm nearer the heads alternates
-TRACKS = {
-    "p": {"bottom": 2.0, "top_a": 43.0, "cross": 46.0, "bottom_b": 47.0, "top": 89.5},
-    "n": {"bottom": 1.0, "top_a": 44.0, "cross": 45.0, "bottom_b": 48.0, "top": 88.5},
-}
+# track heights in each channel, near the heads and far from them. Each arm takes the near track left of
+# its own centre and the far one right of it, so the arms' tracks are mirror images that never meet. Where
+# both arms step over R1 in the middle, the p arm takes the near track under row B and the n arm above row A.
+CHANNELS = {"bottom": (2.0, 1.0), "top_a": (43.0, 44.0), "bottom_b": (48.0, 47.0), "top": (88.5, 89.5)}
+MIDDLE = {("top_a", 8): ("near", "far"), ("bottom_b", 9): ("far", "near")}
+CROSS = {"p": 46.0, "n": 45.0}
 GATE_SOURCE = 91.0
 GATE_DRAIN = 92.0
 DEVICES = 93.5
@@ -67,8 +68,17 @@ def riser(x, y, track_y):
     canvas.box("Metal1", x - RISER / 2, min(y, track_y), x + RISER / 2, max(y, track_y))
 
 
-def link(fx, row, end, slots, track_y):
-    """Joins the heads at end of the units in slots of row by a Metal2 track at track_y."""
+def level(name, channel, slots):
+    near, far = CHANNELS[channel]
+    side = MIDDLE.get((channel, slots[0]))
+    if side:
+        return near if side[name == "n"] == "near" else far
+    return near if column(sum(slots) / 2) < CENTRE else far
+
+
+def link(fx, name, row, end, slots, channel):
+    """Joins the heads at end of the units in slots of row by a Metal2 track in channel."""
+    track_y = level(name, channel, slots)
     xs = [fx(column(slot)) for slot in slots]
     for x in xs:
         riser(x, head(row, end), track_y)
@@ -82,37 +92,38 @@ def port(fx, slot, net):
     canvas.label("Metal1", net, x, 0.2)
 
 
-def arm(fx, tracks, ports):
+def arm(fx, name, ports):
     """One arm in the frame of the p arm; fx maps its x to the arm's own."""
     plus, minus, reference = ports
 
     # R1, two units at the centre, crossing the other arm's R1 on heads split either side
     port(fx, 10, plus)
     low, high = fx(column(10) - OFFSET), fx(column(11) - OFFSET)
-    riser(low, head("A", "top"), tracks["cross"])
-    riser(high, tracks["cross"], head("B", "bottom"))
-    canvas.via(low, tracks["cross"])
-    canvas.via(high, tracks["cross"])
-    canvas.track(tracks["cross"], min(low, high) - VIA_PAD / 2, max(low, high) + VIA_PAD / 2, TRACK)
+    riser(low, head("A", "top"), CROSS[name])
+    riser(high, CROSS[name], head("B", "bottom"))
+    canvas.via(low, CROSS[name])
+    canvas.via(high, CROSS[name])
+    canvas.track(CROSS[name], min(low, high) - VIA_PAD / 2, max(low, high) + VIA_PAD / 2, TRACK)
 
     # R2, from the gate through row B leftwards, down the side, and back through row A to the reference
     for slots in ([19, 21], [15, 17], [9, 13], [5, 7], [1, 3]):
-        link(fx, "B", "bottom", slots, tracks["bottom_b"])
+        link(fx, name, "B", "bottom", slots, "bottom_b")
     for slots in ([17, 19], [13, 15], [7, 9], [3, 5]):
-        link(fx, "B", "top", slots, tracks["top"])
+        link(fx, name, "B", "top", slots, "top")
     for slots in ([0, 2], [4, 6], [8, 12], [14, 16], [18, 20]):
-        link(fx, "A", "top", slots, tracks["top_a"])
+        link(fx, name, "A", "top", slots, "top_a")
     for slots in ([2, 4], [6, 8], [12, 14], [16, 18]):
-        link(fx, "A", "bottom", slots, tracks["bottom"])
+        link(fx, name, "A", "bottom", slots, "bottom")
     side = fx(RETURN)
+    top, bottom = CHANNELS["top"][0], CHANNELS["bottom"][0]
     top_end, bottom_end = fx(column(1)), fx(column(0))
-    riser(top_end, head("B", "top"), tracks["top"])
-    canvas.via(top_end, tracks["top"])
-    canvas.track(tracks["top"], min(side, top_end) - TRACK / 2, max(side, top_end) + TRACK / 2, TRACK)
-    canvas.box("Metal2", side - TRACK / 2, tracks["bottom"], side + TRACK / 2, tracks["top"])
-    riser(bottom_end, head("A", "bottom"), tracks["bottom"])
-    canvas.via(bottom_end, tracks["bottom"])
-    canvas.track(tracks["bottom"], min(side, bottom_end) - TRACK / 2, max(side, bottom_end) + TRACK / 2, TRACK)
+    riser(top_end, head("B", "top"), top)
+    canvas.via(top_end, top)
+    canvas.track(top, min(side, top_end) - TRACK / 2, max(side, top_end) + TRACK / 2, TRACK)
+    canvas.box("Metal2", side - TRACK / 2, bottom, side + TRACK / 2, top)
+    riser(bottom_end, head("A", "bottom"), bottom)
+    canvas.via(bottom_end, bottom)
+    canvas.track(bottom, min(side, bottom_end) - TRACK / 2, max(side, bottom_end) + TRACK / 2, TRACK)
     port(fx, 20, reference)
 
 
@@ -165,8 +176,8 @@ def identity(x):
     return x
 
 
-arm(identity, TRACKS["p"], ("SP", "sp_mid", "REF"))
-arm(mirror, TRACKS["n"], ("SN", "sn_mid", "OUT"))
+arm(identity, "p", ("SP", "sp_mid", "REF"))
+arm(mirror, "n", ("SN", "sn_mid", "OUT"))
 gates(identity, ("AP", "ap_gate"))
 gates(mirror, ("AM", "am_gate"))
 
