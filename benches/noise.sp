@@ -24,45 +24,16 @@ noise v(out, ref) vshunt lin 1 10k 10k 1
 setplot noise1
 let gain = onoise_spectrum/inoise_spectrum
 
-* network resistors
-let network = 0
-foreach side p n
-  foreach k 1 2
-    let network = network + onoise_n.xsense.xnetwork.xr1{$side}{$k}.nr1^2
-  end
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-    let network = network + onoise_n.xsense.xnetwork.xr2{$side}{$k}.nr1^2
-  end
-end
+* the network's and gates' shares come from the per-device noise in noise.raw, read by csa.post.noise
+write noise.raw
 
-* shunt gates and the always-on gates in R2
-let gates = onoise_n.xsense.xnetwork.xmnp.nsg13_hv_nmos^2 + onoise_n.xsense.xnetwork.xmpp.nsg13_hv_pmos^2
-let gates = gates + onoise_n.xsense.xnetwork.xmnn.nsg13_hv_nmos^2 + onoise_n.xsense.xnetwork.xmpn.nsg13_hv_pmos^2
-foreach gate xshuntp xshuntn
-  let gates = gates + onoise_n.xsense.{$gate}.xmn.nsg13_hv_nmos^2 + onoise_n.xsense.{$gate}.xmp.nsg13_hv_pmos^2
-end
-
-* the drawn core's units carry no schematic names, so the amplifier's share is the remainder
-let amplifier = onoise_spectrum^2 - network - gates
-
-* a wrong gain means a wrong operating point, and a silent rppd a wrong model, so neither may give a figure
+* a wrong gain means a wrong operating point, so it may give no figure
 if abs(gain - 10) > 0.5
   echo "Error: gain at 10 kHz is $&gain, not 10"
   quit 1
 end
-if sqrt(network)/gain < 10n
-  echo "Error: the network resistors make almost no noise"
-  quit 1
-end
-if amplifier < 0
-  echo "Error: the network and gates make more noise than the whole"
-  quit 1
-end
 
 let input_nv = inoise_spectrum*1e9
-let network_nv = sqrt(network)/gain*1e9
-let gates_nv = sqrt(gates)/gain*1e9
-let amplifier_nv = sqrt(amplifier)/gain*1e9
-print input_nv network_nv gates_nv amplifier_nv
+print input_nv
 .endc
 .end
