@@ -109,7 +109,7 @@ def test_table_names_its_generator(tmp_path):
 def test_schematic_run_of_a_drawn_configuration_names_no_layout(tmp_path):
     plant(tmp_path / "offset", "offset", [taps(value) for value in (-0.5, 0.5)])
     plant(tmp_path / "openloop", "openloop", [openloop(113, 3.4, 1.2)])
-    for view, expected in (([], "csa_gm, csa_summing from their extracted layouts"), (["--schematic"], "every cell from its schematic")):
+    for view, expected in (([], "csa_gm, csa_network, csa_summing from their extracted layouts"), (["--schematic"], "every cell from its schematic")):
         table = tmp_path / "mismatch.txt"
         status = mismatch.main(["--config", "signoff/senseamp.toml", "--root", str(ROOT), *view,
                                 "--offset", str(tmp_path / "offset"), "2", "--openloop", str(tmp_path / "openloop"), "1",

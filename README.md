@@ -116,7 +116,7 @@ Two commands, from a clone on a machine with the tools below:
 | csa_gm | xschem, layout | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
 | csa_summing | xschem, layout | folded cascode with cascoded mirrors, n-pair loads mirrored into the bottom fold, degenerated mirror, floating class-AB control with its replica, the n side of both cascoded |
 | csa_output | xschem | class-AB output, Miller cap_cmim with zero-nulling rppd |
-| csa_network | xschem | rppd difference network from one 5 kohm unit, always-on gates in R2 |
+| csa_network | xschem, layout | rppd difference network from one 5 kohm unit, always-on gates in R2 |
 | csa_ladder | xschem | 32 rppd units of 1 kohm between hv enable switches, taps at 1, 11, 21 and 31 units |
 | csa_tgate | xschem | hv transmission gate |
 | csa_shifter | xschem | 1.2 V to VDD level shifter with both outputs, cleared to 0 while VDDD is absent |
@@ -138,20 +138,25 @@ Ports of csa_top:
 
 ## Layout
 
-The core, csa_gm and csa_summing, is drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by both in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
+The core, csa_gm and csa_summing, and the difference network csa_network are drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`, `layout/csa_network.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
 
 In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
 
 In csa_summing the top sources MP7/MP8 are common-centroid over six rows, with their bias diode taking one unit in the middle of each. The mirror MN11/MN12 is common-centroid over four rows, with its degeneration resistors RS1/RS2 beside it between shorted dummies, and the replica's six series units beside those. The n-pair loads MD1 to MD4 are interdigitated and mirrored about the row's centre, the cascodes are interdigitated pairs, and the floating source sits beside the class-AB control it copies, each n device between it and its cascode. PMOS rows share one VDD well with ntap1 strips, ptap1 strips run between the NMOS rows, and every net is strapped on Metal2 to a Metal3 spine in a channel on the left, where the ports are labelled.
 
+In csa_network the 44 rppd units of both arms stand in two rows of 22 at a 3 µm pitch, with a dummy tied to VSS at either end of each row and a ptap1 strip beyond it. The p arm takes the even places of the lower row and the odd places of the upper row, and the n arm the others, so both arms are centred on the array and the n arm is the p arm mirrored about the centre line. The four R1 units hold the middle of the array. Units are joined head to head by Metal1 risers and Metal2 tracks in the channels above and below each row, and each arm takes the track nearer the heads on the left of its own centre and the farther one on its right, so the two arms' wiring is mirrored node for node. Only the two links that step over R1 differ, where the arms share the near and far tracks out. The always-on gates sit above the centre, NMOS beside a central ptap1 strip and PMOS outside them in wells of their own with ntap1 strips, and the supply rails run across the top.
+
 | cell | area | wiring capacitance | figure |
 |---|---|---|---|
 | csa_gm | 18 431 µm² | 1069 fF | ![csa_gm](doc/layout_csa_gm.png) |
 | csa_summing | 29 184 µm² | 1966 fF | ![csa_summing](doc/layout_csa_summing.png) |
+| csa_network | 8 704 µm² | 568 fF | ![csa_network](doc/layout_csa_network.png) |
 
-The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs both cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates both extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
+The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs both cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, the row network_cmrr on the extracted csa_network through the network bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates the three extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
 
-`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm and 13.9 µm in csa_summing, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm.
+The network bench (`benches/network.sp`) drives the extracted network alone as csa_top does, SP and SN through 100 Ω, REF and OUT each from 10 Ω at 1.2 V, and AP and AM loaded by 1 pF each. It reads AP − AM for a common-mode signal on SP = SN against that for a differential one, at 10 Hz and 50 kHz and at common modes of 0.1 V, VDD/2 and VDD − 0.1 V. The row network_cmrr asks for 80 dB at 50 kHz, which keeps the drawn imbalance at a sixth of the mismatch that reads 64 dB for the whole amplifier at tt. `signoff run -v signoff/core.toml` on the branch that drew the network read 138.8 dB (ss_hot) to 140.6 dB (ff_hot) on the extracted cell, and 200 dB, the bench's floor, on the schematic.
+
+`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm, 13.9 µm in csa_summing and 2.0 µm in csa_network, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and csa_network and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm.
 
 ## Benches
 
@@ -165,7 +170,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 106 s a sample |
 | startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current | settle_us, settle_after_ramp_us, leak_pct | 134 s |
 | supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | 68 s |
-| noise | csa_top, .noise at 10 kHz referred to the shunt, with the network's and the gates' shares | input_nv | 7 s |
+| noise | csa_top, .noise at 10 kHz referred to the shunt, with the network's and the gates' shares read from the noise plot by `csa.post.noise` | input_nv | 7 s |
 | function | csa_top, eight shunt common modes from 0 V to VDD, two sense voltages each | gain_error_pct | 46 s |
 | tgate | one shunt gate swept from 0 V to VDD at 10 µA | ron_ohm | 1 s |
 | failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4 | gain_error_pct, gates_on, lines_stuck | 105 s |
