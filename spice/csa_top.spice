@@ -4,6 +4,11 @@ xbias VBP VBN VCP VCN VDD VSS csa_bias
 xopamp AP AM OUT VBP VBN VCP VCN VDD VSS csa_opamp
 xnetwork SP SN REF OUT AP AM VDD VSS csa_network
 
+* estimated wire loads of the network's outer nets, until the macro is assembled
+cwsp SP VSS 20f
+cwsn SN VSS 20f
+cwref REF VSS 20f
+
 * shunt gates, ten unit gates each
 xshuntp INP SP SH_ON SH_ONB VDD VSS csa_tgate
 xshuntn INN SN SH_ON SH_ONB VDD VSS csa_tgate
