@@ -122,10 +122,12 @@ crossings: deps netlist layout
 	$(PYTHON) -m csa.post.crossings --config benches/crossings.toml --command "make crossings" \
 	  $(CROSSINGS_FOLDER) doc/crossings.txt
 
-# mismatch at tt, outside CI; a sample that fails is listed in the table, so signoff sim may exit non-zero.
+# mismatch outside CI, the offset at tt and the open loop at tt and at ss_cold, where the GBW ratio has its
+# least margin; a sample that fails is listed in the table, so signoff sim may exit non-zero.
 # Both run on the schematic, as the specification's offset rows are a schematic mismatch run.
 OFFSET_SAMPLES ?= 200
 OPENLOOP_SAMPLES ?= 20
+OPENLOOP_CORNERS := tt ss_cold
 MISMATCH_FOLDER := build/mismatch
 MISMATCH_TABLE ?= doc/mismatch.txt
 
@@ -133,11 +135,14 @@ mismatch: deps netlist layout
 	@mkdir -p $(MISMATCH_FOLDER) $(dir $(MISMATCH_TABLE))
 	-signoff sim $(CONFIG) offset --schematic --corner tt --samples $(OFFSET_SAMPLES) -j $(JOBS) \
 	  --out $(MISMATCH_FOLDER)/offset > $(MISMATCH_FOLDER)/offset.log 2>&1
-	-signoff sim $(CONFIG) openloop --schematic --corner tt --samples $(OPENLOOP_SAMPLES) -j $(JOBS) \
-	  --out $(MISMATCH_FOLDER)/openloop > $(MISMATCH_FOLDER)/openloop.log 2>&1
+	-for corner in $(OPENLOOP_CORNERS); do \
+	  signoff sim $(CONFIG) openloop --schematic --corner $$corner --samples $(OPENLOOP_SAMPLES) -j $(JOBS) \
+	    --out $(MISMATCH_FOLDER)/openloop_$$corner > $(MISMATCH_FOLDER)/openloop_$$corner.log 2>&1; \
+	done
 	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch" --schematic \
 	  --offset $(MISMATCH_FOLDER)/offset $(OFFSET_SAMPLES) \
-	  --openloop $(MISMATCH_FOLDER)/openloop $(OPENLOOP_SAMPLES) $(MISMATCH_TABLE)
+	  $(foreach corner,$(OPENLOOP_CORNERS),--openloop $(corner) $(MISMATCH_FOLDER)/openloop_$(corner) $(OPENLOOP_SAMPLES)) \
+	  $(MISMATCH_TABLE)
 
 # datasheet figures in doc/plots, drawn by csa/plots.py from fresh runs of the benches at four corners and
 # from the samples that make mismatch left, which this target does not rerun. A missed row still leaves its
