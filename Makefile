@@ -10,7 +10,9 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
 .PHONY: all deps netlist layout layout-stress layout-png test signoff typical logic flow gm-sweep kit-rules crossings mismatch records plots characteristics clean
 
-BENCHES := openloop stability offset startup supply noise function tgate failsafe abort sequence
+BENCHES := sequence openloop stability offset startup supply noise function headroom tgate failsafe abort \
+           model logic flow
+TYPICAL_JOBS ?= $(shell nproc)
 
 all: netlist
 
@@ -57,9 +59,9 @@ test: deps
 signoff: deps netlist layout
 	signoff run $(CONFIG)
 
-# every bench at the typical corner, figures only
+# every bench at the typical corner in one call, so that they share the cores; figures only
 typical: deps netlist layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(TYPICAL_JOBS)
 
 benches/function.sp: benches/function_deck.py
 	$(PYTHON) $< > $@

@@ -10,8 +10,9 @@ from csa.rows import read_rows
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
-# units as the configuration spells them, and as the datasheet prints them
-UNITS = {"uA": "µA", "us": "µs", "nV/rtHz": "nV/√Hz", "deg": "°"}
+# units as the configuration spells them, and as the datasheet prints them; a lone % is escaped, since
+# reStructuredText takes a line of one punctuation mark for a transition
+UNITS = {"uA": "µA", "us": "µs", "nV/rtHz": "nV/√Hz", "deg": "°", "%": "\\%"}
 
 
 class Line(NamedTuple):
@@ -30,8 +31,8 @@ LINES = (
     Line("pm_low", "Phase margin", "follower, common mode 0.1 V, 10 pF", "extracted core"),
     Line("pm_mid", "Phase margin", "follower, common mode VDD/2, 10 pF", "extracted core"),
     Line("pm_high", "Phase margin", "follower, common mode VDD − 0.1 V, 10 pF", "extracted core"),
-    Line("function_typical", "Gain error", "shunt common mode 0 V to VDD, sense −50 mV and +100 mV", "extracted core"),
-    Line("function", "Gain error", "shunt common mode 0 V to VDD, sense −50 mV and +100 mV", "extracted core"),
+    Line("function_typical", "Gain error", "shunt common mode 0 V to VDD, sense −50 mV and +100 mV, and both ends of the sense range", "extracted core"),
+    Line("function", "Gain error", "shunt common mode 0 V to VDD, sense −50 mV and +100 mV, and both ends of the sense range", "extracted core"),
     Line("offset_tap1", "Offset, sigma", "test tap near ground, 30 samples", "extracted core"),
     Line("offset_tap2", "Offset, sigma", "one-third tap, 30 samples", "extracted core"),
     Line("offset_tap3", "Offset, sigma", "two-thirds tap, 30 samples", "extracted core"),

@@ -151,7 +151,7 @@ The offset test needs only TM and CLK. With TM low the sequencer holds every lin
      - TAP
      - STROBE
    * - idle, TM low
-     -
+     - any
      - 0
      - 0
      - 0
@@ -200,7 +200,7 @@ The offset test needs only TM and CLK. With TM low the sequencer holds every lin
      - 0
      - 0
    * - done, until TM falls
-     -
+     - any
      - 0
      - 0
      - 0
