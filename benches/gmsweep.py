@@ -29,7 +29,7 @@ DECK = """\
 gm of csa_gm into csa_summing, {variant} at {corner}
 .include {header}
 * the operating point at 0.1 V needs a 1 Tohm shunt on every node to converge at ss_cold
-.option reltol=1e-7 abstol=1e-15 vntol=1e-9 rshunt=1e12
+.option reltol=1e-7 abstol=1e-15 vntol=1e-9 rshunt=1e12 itl1=500 itl2=500
 {includes}
 
 * the servo holds OUT at mid-supply by feeding GN, so it takes the stage's output current
@@ -55,7 +55,9 @@ xminus cm servo_minus gn_minus out_minus supply held_stage half={minus_half}
 vsense_minus servo_minus gn_minus 0
 
 .control
-dc vcm {low} {high} {step}
+* down from the top, whose operating point converges at every corner even with the Zener off, where the
+* one at 0.1 V does not at tt
+dc vcm {high} {low} -{step}
 let vcm = v(cm)
 let gm = (i(vsense_plus) - i(vsense_minus))/{difference}
 let vdd = {vdd}

@@ -278,6 +278,25 @@ def test_gmsweep_planted_zener_curve(tmp_path):
     assert result.stdout == table.read_text()
 
 
+@pytest.mark.parametrize("order", ["falling", "shuffled"])
+def test_gmsweep_sweep_down_reads_as_up_and_a_shuffled_one_fails(order, tmp_path):
+    folder = copy_case("gmsweep", tmp_path)
+    path = folder / "gm_planted.raw"
+    plot = rawfile.read_one(path, "DC")
+    data = {name: np.broadcast_to(plot.vector(name), len(plot)) for name in plot.names}
+    steps = np.arange(len(plot))[::-1] if order == "falling" else np.roll(np.arange(len(plot)), 7)
+    write_raw(path, plot.name, {name: values[steps] for name, values in data.items()})
+    table = tmp_path / "gm.txt"
+    result = run_post("gmsweep", "--table", table, folder)
+    if order == "shuffled":
+        fails(result, "x must rise")
+        return
+    assert result.returncode == 0, result.stderr
+    ratio, vcm_min = map(float, table.read_text().splitlines()[1].split()[4:6])
+    assert ratio == pytest.approx(1.05 / ZENER_FLOOR, abs=1e-5)
+    assert vcm_min == pytest.approx(0.6, abs=1e-9)
+
+
 def edited_sweep(tmp_path, keep):
     folder = copy_case("gmsweep", tmp_path)
     edit(folder / "gm_planted.raw", "DC", keep, vdd=np.full(501, 2.7))

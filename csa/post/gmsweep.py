@@ -4,6 +4,8 @@ import os
 import sys
 from typing import NamedTuple
 
+import numpy as np
+
 from csa import measure, rawfile
 from csa.measure import MeasurementError
 from csa.post import report
@@ -27,6 +29,8 @@ def gm_sweep(path):
     vdd = report.constant(plot, "vdd")
     common_mode = report.along(plot, "vcm")
     gm = report.along(plot, "gm")
+    if common_mode.size > 1 and np.all(np.diff(common_mode) < 0):
+        common_mode, gm = common_mode[::-1], gm[::-1]
     try:
         common_mode, gm = measure.window(common_mode, gm, RAIL_MARGIN, vdd - RAIL_MARGIN)
         measure.check_refinement(common_mode, gm)
