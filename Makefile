@@ -185,12 +185,17 @@ STRESS_ROUNDS ?= 10
 STRESS_FOLDER := build/stress
 STRESS_GDS := $(foreach round,$(shell seq $(STRESS_ROUNDS)),$(patsubst %,$(STRESS_FOLDER)/$(round)/%.gds,$(DRAWN)))
 
+# every build must write its GDS, and every round of a cell the same number of bytes as the first
 layout-stress:
 	rm -rf $(STRESS_FOLDER)
 	$(MAKE) -k -j $(words $(STRESS_GDS)) $(STRESS_GDS) 2>&1 | tee $(STRESS_FOLDER).log; \
 	  built=$$(ls $(STRESS_GDS) 2>/dev/null | wc -l); \
 	  echo "layout-stress: $$built of $(words $(STRESS_GDS)) side-by-side builds written"; \
 	  test $$built -eq $(words $(STRESS_GDS))
+	@for cell in $(DRAWN); do \
+	  sizes=$$(stat -c %s $(STRESS_FOLDER)/*/$$cell.gds | sort -u | wc -l); \
+	  test $$sizes -eq 1 || { echo "layout-stress: the builds of $$cell differ in size" >&2; exit 1; }; \
+	done; echo "layout-stress: the builds of each cell agree in size"
 
 $(STRESS_FOLDER)/%.gds:
 	@mkdir -p $(@D)
