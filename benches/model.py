@@ -83,7 +83,7 @@ model: transimpedance of csa_summing and csa_output to OUT, inputs held at {leve
 .include {header}
 * a 1 Tohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
 .options rshunt=1e12
-.options noopiter gminsteps=0
+.options noopiter
 .include {netlist}
 
 vsupply vdd 0 {vdd}
@@ -178,7 +178,7 @@ model: noise of the follower, and of the network with OUT held at REF, {corner}
 .include {header}
 * a 100 Gohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
 .options rshunt=1e11
-.options noopiter gminsteps=0
+.options noopiter
 .include {netlist}
 
 vsupply vdd 0 {vdd}
@@ -209,8 +209,8 @@ model: transistor open loop at {count} common modes, {corner}
 .include {header}
 * a 1 Tohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
 .options rshunt=1e12
-* source stepping alone finds each operating point; direct Newton never converges here
-.options noopiter gminsteps=0
+* direct Newton never converges here, so each operating point starts with gmin stepping
+.options noopiter
 .include {netlist}
 
 vsupply vdd 0 {vdd}

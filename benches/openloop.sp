@@ -20,9 +20,9 @@ rshunt inp inn 0.1
 * a 1 Tohm shunt on every node lets the operating point converge on the extracted input stage at ss_cold
 .options rshunt=1e12
 
-* source stepping alone finds each operating point in about 220 iterations; direct Newton never converges
-* here and dynamic gmin stepping takes about 550
-.options noopiter gminsteps=0
+* direct Newton never converges here, so each operating point starts with gmin stepping. Source stepping
+* alone was quicker until csa_bias was drawn, but with the extracted bias it fails at ss_cold at every point.
+.options noopiter
 
 * only the nodes the figures need, since every sweep keeps its plot and an extracted core has thousands of nodes
 .save v(out) v(ap) v(am) v(ref) v(vdd) v(inn)

@@ -17,17 +17,20 @@ vcm cm_src 0 pwl(0 0 {ramp} {vdd/2})
 rwire cm_src inn 10m
 rshunt inp inn 0.1
 
-* the injector's and the core branch's currents from sense copies driven by their nets' voltages,
-* since the extracted bias cell renames its devices
+* the injector's, the core branch's and the output stage's currents from sense copies driven by their
+* nets' voltages, since the extracted cells rename their devices
 xs_mni s_mni_d s_mni_g 0 0 sg13_hv_nmos w=2u l=2u ng=1
 es_mni_d s_mni_d 0 xdut.vbp 0 1
 es_mni_g s_mni_g 0 xdut.xbias.su 0 1
 xs_r1 s_r1 0 0 rppd w=1u l=53.9u b=0
 es_r1 s_r1 0 xdut.xbias.rs 0 1
+xs_mno s_mno_d s_mno_g 0 0 sg13_hv_nmos w=40u l=0.5u ng=8
+es_mno_d s_mno_d 0 out 0 1
+es_mno_g s_mno_g 0 xdut.xopamp.gn 0 1
 
 .save v(vdd) v(xdut.xbias.rs) v(xdut.vbp) v(xdut.vbn) v(xdut.vcp) v(xdut.vcn)
 + @n.xs_mni.nsg13_hv_nmos[ids] i(es_r1)
-+ @n.xdut.xopamp.xoutput.xmno.nsg13_hv_nmos[ids]
++ @n.xs_mno.nsg13_hv_nmos[ids]
 .csparam ramp={ramp}
 .control
 * a slow ramp is stepped more coarsely, 50 ns at 100 us, still 1 % of the 5 us row
@@ -41,7 +44,7 @@ let vbp = v(vdd) - v(xdut.vbp)
 let vbn = v(xdut.vbn)
 let vcp = v(vdd) - v(xdut.vcp)
 let vcn = v(xdut.vcn)
-let output = @n.xdut.xopamp.xoutput.xmno.nsg13_hv_nmos[ids]
+let output = @n.xs_mno.nsg13_hv_nmos[ids]
 let injector = @n.xs_mni.nsg13_hv_nmos[ids]
 let branch = -i(es_r1)
 settype current output injector branch

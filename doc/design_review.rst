@@ -143,3 +143,50 @@ The schematic was read after its first runs at four corners, with operating poin
      - serious
      - The n control MNA and its replica MNF stand under cascodes MNAC and MNFC, gated from VABNC, a stack of its own one unit above a copy of VABN, so MNA keeps about one VGS of VDS. At 2.7 V only the cascodes' gate sags, and the output current keeps its bias.
      - Run. make crossings on the extracted core: at every 3.6 V crossing the stability bench reads at least 76.4, 66.6 and 64.2 deg (ff at −40 °C), and the lowest open-loop gain is 120.2 dB there. New row control_headroom (at least 50 mV) on the class-AB pair and the cascode: 190 mV at ss_cold, 177 mV at worst over the crossings.
+
+Fourth review
+-------------
+
+The signed-off design, with csa_gm and csa_summing drawn, was read in full (leaf netlists, layout scripts, decks, posts, model, RTL and documents), its CI was run on a clean clone with an empty HOME, two layout builds were run side by side, and benches kept outside the project were run at the four corners. Figures in the last column come from ``signoff run`` of ``signoff/senseamp.toml`` and ``signoff/core.toml`` with csa_bias, csa_gm, csa_summing, csa_output and csa_network extracted, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Two KLayout runs at once fail about one time in eight. The kit's PCell library writes its preprocessed modules to the system temp folder under fixed names and deletes them after loading, so one run reads a file that the other has removed. A clean-clone CI ended SIGNOFF FAIL when two planted faults built the layout side by side.
+     - serious
+     - Every KLayout run gets a temp folder of its own (the Makefile's ``KLAYOUT`` and ``flow/run.sh``). CI builds the drawn cells with ``make -j``, so every CI run builds them side by side, and the faults that build the layout run side by side as before.
+     - Run. ``make layout-stress``: ten rounds of the five drawn cells, 50 KLayout builds started at once, wrote 50 of 50 GDS files, each round of a cell the same size as the first.
+   * - 2
+     - sequence_reading compared each strobe with the last microsecond of its own window, so it measured flatness within the strobe. A tail of 20 us had to exceed about 5.5 mV input-referred before the 0.4 mV row failed.
+     - serious
+     - The tester's clock pauses for 40 us before the edge that ends each strobe, so the tap stays selected until OUT has settled. The reading is the mean over the strobe's four cycles, and sequence_reading is its largest difference from the last microsecond of the stretched strobe, the DC value of the same tap in the same run. The old figure is kept as flatness_mv, held by the row sequence_flatness (at most 0.4 mV).
+     - Run. sequence at four corners: sequence_reading at most 6.5e-5 mV (ss_cold), sequence_flatness at most 8.2e-6 mV. Planted fault slow_settling (both Miller capacitors 118 um square, 8.3 times the capacitance): at tt on the extracted core the reading error is 0.758 mV, over the row, while the flatness is 0.278 mV, within it (``signoff sim signoff/senseamp.toml sequence --corner tt`` on a copy with the patch).
+   * - 3
+     - The openloop post read the DC gain as a magnitude and never its phase, so an amplifier with a right-half-plane pole read 110 dB and passed gain, GBW and ratio. An ``ac`` whose operating point failed left the previous response as the current plot, which was written again under the next common mode's label.
+     - serious
+     - The gain measurement refuses a first point more than 90 deg from 0. Each ``ac`` keeps its operating point (``keepopinfo``), and the deck writes that point's v(ap), v(am), OUT, shunt voltage, REF and VDD beside the response. The post holds the shunt voltage to the label within 0.5 mV (a stale point is at least 5.5 mV away), both inputs to it within 20 mV and OUT to the output range. The model's transistor runs write and are held the same way.
+     - Run. Tests with a negative gain, a right-half-plane pole, a point carrying its neighbour's response and operating point, OUT at either rail, inputs off the label and a missing vector. The first sign-off run with all five cells extracted hit the case: at ss_cold the operating point at 2.35 V failed, and the deck wrote the 2.30 V response again under the new label. The bench now starts each operating point with gmin stepping (see the failure notes), and openloop reads 111.2 dB at least (ff_hot), 2.42 MHz at least (ss_hot) and a ratio of at most 1.265 (ss_cold).
+   * - 4
+     - The datasheet promises −110 mV of sense with the shunt at 0 V and the top of the range with INP at VDD, while the function bench drove −50 mV and +100 mV only.
+     - moderate
+     - The function bench drives −(REF − 0.1 V)/10 with the shunt at 0 V (−110 mV at REF = 1.2 V) and (VDD − 0.1 V − REF)/10 with INP at VDD, beside its eight common modes. Sense copies of the p pair on their nets' voltages give the pair's VSD over its saturation voltage on the low end's plateau (pair_low_mv).
+     - Run. function at four corners: gain error at most 0.091 % (ss_cold), 0.075 % at tt. pair_low_mv: 133 mV at tt, 269 mV at ss_cold, 19 mV at ss_hot and −31 mV at ff_hot. At the range's low end the amplifier's inputs sit at 9 mV, 91 mV below the edge of the headroom row, and at ff_hot the p pair runs just into triode there, yet the loop gain holds the gain error at the range's end within the rows.
+   * - 5
+     - The GBW ratio's margin at ss_cold is 1.263 against 1.30 at nominal, while mismatch ran at tt only (at most 1.281 of 20). ``doc/gmsweep.txt`` predated the summing stage's rework.
+     - moderate
+     - ``make mismatch`` runs 20 open-loop samples at ss_cold beside those at tt. ``make gm-sweep`` was rerun on the current netlists.
+     - Run. ``make gm-sweep`` on the schematic: nominal gm ratio 1.218 (ss_cold) to 1.240 (tt), at most 1.297 with the n tail 5 % wide (tt) (``doc/gmsweep.txt``). ``make mismatch``: see ``doc/mismatch.txt``.
+   * - 6
+     - failsafe and abort counted a gate as off below 0.5 V of drive. An hv NMOS at ff 125 °C has a threshold near 0.45 V, so a wide tie gate could pass tens of µA while counted off. The noise bench's operating point with seven shifter latches was checked only by its gain.
+     - minor
+     - Each judged switch has sense copies of its two halves, driven from its gate lines through unity buffers, with the whole supply across each (``benches/gate_sense.inc``). A switch conducts above 1 µA, and abort interpolates its edges on the logarithm of that current. The noise bench runs an operating point first and stops if any shifter output sits more than 100 mV from its normal-mode rail. The shunt gate's "not fully on" state in failsafe is still read from its drive, since it is a question of resistance, not of leakage.
+     - Run. failsafe at four corners: no switch conducts in normal mode or after VDDD is lost, gain error at most 0.039 % (ss_cold). abort at four corners: no overlap, at least 2.1 ns between one pair stopping and the other starting (tt). noise at four corners: every shifter output within 0.6 µV of its rail. Tests count a switch at 20 µA as on and one at 0.5 µA as off.
+
+The documents were read against the runs. The README's results table carried run times in its bench column and called the sequencer, the model and the flow unbuilt, this file quoted figures of earlier runs, and the datasheet's test-mode table left two cells empty. The README's and the datasheet's figures now name the run that made them, and a test renders the datasheet with docutils and fails on any message. ``make typical`` runs every bench at tt in one ``signoff sim`` call, so they share the cores.

@@ -141,9 +141,7 @@ Ports of csa_top:
 
 ## Layout
 
-The amplifier's cells csa_gm, csa_summing, csa_bias and csa_output are drawn by one KLayout script a cell (`layout/CELL.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
-
-The core, csa_gm and csa_summing, and the difference network csa_network are drawn by one KLayout script a cell (`layout/csa_gm.py`, `layout/csa_summing.py`, `layout/csa_network.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`. No GDS or extraction output is committed.
+Every cell on the amplifier's signal path, csa_bias, csa_gm, csa_summing, csa_output and csa_network, is drawn by one KLayout script a cell (`layout/CELL.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`, and every KLayout run has a temp folder of its own, because the kit's PCell library writes its modules to the temp folder under fixed names. CI builds the cells side by side with `make -j`, and `make layout-stress` runs ten side-by-side builds of every drawn cell (its last run wrote 50 of 50, each round of a cell the same size as the first). No GDS or extraction output is committed. The test-mode cells (csa_tgate, csa_ladder, csa_shifter, csa_interlock) are simulated from their schematics.
 
 In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
 
@@ -157,22 +155,27 @@ In csa_network the 44 rppd units of both arms stand in two rows of 22 at a 3 µm
 
 | cell | area | wiring capacitance | figure |
 |---|---|---|---|
+| csa_bias | 27 480 µm² | 1054 fF | ![csa_bias](doc/layout_csa_bias.png) |
 | csa_gm | 18 431 µm² | 1069 fF | ![csa_gm](doc/layout_csa_gm.png) |
 | csa_summing | 29 184 µm² | 1966 fF | ![csa_summing](doc/layout_csa_summing.png) |
-| csa_bias | 27 480 µm² | 1054 fF | ![csa_bias](doc/layout_csa_bias.png) |
-| csa_output | 5317 µm² | 111 fF | ![csa_output](doc/layout_csa_output.png) |
-
-The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs the three cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, the row bias_settle on the extracted csa_bias through the bias_startup bench, the planted substrate-tie fault, which LU.b flags on every n-pair unit, and the start-up cut fault. `signoff/senseamp.toml` simulates the three extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
-
-`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm, 13.9 µm in csa_summing and 6.8 µm in csa_bias, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and 0.30 µm on Metal2 and Metal3 in csa_summing and csa_bias, against 0.24 µm.
-
+| csa_output | 5 317 µm² | 111 fF | ![csa_output](doc/layout_csa_output.png) |
 | csa_network | 8 704 µm² | 568 fF | ![csa_network](doc/layout_csa_network.png) |
 
-The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs both cells off: DRC with zero errors, LVS and capacitance extraction, the row gm_ratio on the extracted csa_gm through the gmsweep command bench, the row fold_headroom on the extracted csa_summing through the headroom bench, the row network_cmrr on the extracted csa_network through the network bench, and the planted substrate-tie fault, which LU.b flags on every n-pair unit. `signoff/senseamp.toml` simulates the three extracted cells in every bench, so its GBW, GBW ratio and phase-margin rows are judged on the extracted core.
+The areas and wiring capacitances are from `signoff run signoff/core.toml`. The figures are rendered from the GDS by `make layout-png` (`layout/png.py`). `signoff/core.toml` signs the five cells off: DRC with zero errors, LVS, capacitance extraction, and one row on each extracted cell, a figure that its drawing could spoil.
 
-The network bench (`benches/network.sp`) drives the extracted network alone as csa_top does, SP and SN through 100 Ω, REF and OUT each from 10 Ω at 1.2 V, and AP and AM loaded by 1 pF each. It reads AP − AM for a common-mode signal on SP = SN against that for a differential one, at 10 Hz and 50 kHz and at common modes of 0.1 V, VDD/2 and VDD − 0.1 V. The row network_cmrr asks for 80 dB at 50 kHz, which keeps the drawn imbalance at a sixth of the mismatch that reads 64 dB for the whole amplifier at tt. `signoff run -v signoff/core.toml` on the branch that drew the network read 138.8 dB (ss_hot) to 140.6 dB (ff_hot) on the extracted cell, and 200 dB, the bench's floor, on the schematic.
+| row | cell | bench | limit | result | worst corner |
+|---|---|---|---|---|---|
+| gm_ratio | csa_gm | gmsweep | ≤ 1.26 | 1.240 | tt |
+| fold_headroom | csa_summing | headroom | ≥ 50 mV | 60.7 mV | ff_hot |
+| bias_settle | csa_bias | bias_startup | ≤ 5 µs | 1.41 µs | tt |
+| output_pm | csa_output | stability | ≥ 55° | 66.8° | ff_hot |
+| network_cmrr | csa_network | network | ≥ 80 dB | 138.8 dB | ss_hot |
 
-`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. On the drawn cells the farthest N+ point lies 12.0 µm from a tie in csa_gm, 13.9 µm in csa_summing and 2.0 µm in csa_network, and the closest space beside a wide line is 0.40 µm on Metal2 in csa_gm and csa_network and 0.30 µm on Metal2 and Metal3 in csa_summing, against 0.24 µm.
+Its planted faults are the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units), the Zener NMOS's gate tied to its source in the schematic and in csa_gm's layout script (gm_ratio, about 2.0 at every corner) and the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle, 23 µs at tt; at ff_hot the core starts by leakage alone in 2.4 µs). `signoff/senseamp.toml` simulates the five extracted cells in every bench. The nets between them carry estimated wire loads in the parent SPICE (20 fF on the bias lines, the amplifier's inputs and the network's outer nets, 10 fF between the amplifier's stages, 50 fF on OUT) until the macro is assembled.
+
+The network bench (`benches/network.sp`) drives the extracted network alone as csa_top does, SP and SN through 100 Ω, REF and OUT each from 10 Ω at 1.2 V, and AP and AM loaded by 1 pF each. It reads AP − AM for a common-mode signal on SP = SN against that for a differential one, at 10 Hz and 50 kHz and at common modes of 0.1 V, VDD/2 and VDD − 0.1 V. The row network_cmrr asks for 80 dB at 50 kHz, which keeps the drawn imbalance at a sixth of the mismatch that the design review measured as 64 dB for the whole amplifier at tt. The extracted cell reads 138.8 dB (ss_hot) to 140.6 dB (ff_hot), and the schematic reads 200 dB, the bench's floor.
+
+`make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. The farthest N+ point lies 6.8 µm from a tie in csa_bias, 12.0 µm in csa_gm, 13.9 µm in csa_summing, 6.0 µm in csa_output and 2.0 µm in csa_network. The closest space beside a wide line is 0.30 µm on Metal2 and Metal3 in csa_bias and csa_summing and 0.40 µm on Metal2 in csa_gm and csa_network, against 0.24 µm, and csa_output has no other metal within the rules' reach of a wide line.
 
 ## Benches
 
