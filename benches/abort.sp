@@ -41,7 +41,7 @@ xs_tie xdut.tie_on xdut.tie_onb vdd sense_tgate
 + @n.xs_tie.xn.nsg13_hv_nmos[ids] @n.xs_tie.xp.nsg13_hv_pmos[ids]
 .control
 set noglob
-tran 10n 42u 0 10n
+tran 10n 42u 0 50n
 let i_shunt = abs(@n.xs_shunt.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_shunt.xp.nsg13_hv_pmos[ids])
 let i_tie = abs(@n.xs_tie.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tie.xp.nsg13_hv_pmos[ids])
 unset noglob

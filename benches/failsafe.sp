@@ -54,7 +54,7 @@ xs_tap4 xdut.sel3 xdut.selb3 vdd sense_tgate
 + @n.xs_tap4.xn.nsg13_hv_nmos[ids] @n.xs_tap4.xp.nsg13_hv_pmos[ids]
 .control
 set noglob
-tran 20n 65u 0 20n
+tran 20n 65u 0 100n
 let i_tie = abs(@n.xs_tie.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tie.xp.nsg13_hv_pmos[ids])
 let i_ladder = abs(@n.xs_ladder.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_ladder.xp.nsg13_hv_pmos[ids])
 let i_tap1 = abs(@n.xs_tap1.xn.nsg13_hv_nmos[ids]) + abs(@n.xs_tap1.xp.nsg13_hv_pmos[ids])

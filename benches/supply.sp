@@ -18,7 +18,7 @@ rshunt inp inn 0.1
 
 .save i(vdd) @n.xdut.xladder.xmp.nsg13_hv_pmos[ids] @n.xdut.xladder.xmn.nsg13_hv_nmos[ids]
 .control
-tran 10n 40u 0 10n
+tran 10n 40u 0 100n
 
 * VDD current at each shunt common mode, the largest of the three
 meas tran idd_low avg i(vdd) from=15u to=20u

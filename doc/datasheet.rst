@@ -14,7 +14,7 @@ agarail_senseamp reads the voltage across a shunt resistor at any common mode fr
 
 from a supply of 2.7 V to 3.6 V over −40 °C to 125 °C. The input stage is a weak-inversion constant-gm stage: complementary sg13_hv pairs share their tails through a diode-connected PMOS/NMOS Zener, which takes the spare current at mid-range and hands it to the surviving pair near either rail, so the unity-gain bandwidth stays within 30 % from rail to rail. A folded-cascode summing stage and a class-AB output stage with Miller compensation drive 10 pF. The gain of 10 is set by an rppd difference network. A test mode, run by a small sequencer on sg13g2_stdcell at 1.2 V, ties both network inputs to each of four ladder taps in turn, so that a tester can read the offset at four common modes.
 
-The IP is two blocks. csa_top is the analog macro on VDD (sg13_hv MOS, rppd, cap_cmim), whose core, csa_gm and csa_summing, is drawn and extracted. csa_sequencer is synthesisable SystemVerilog for the 1.2 V logic domain, placed and routed with the chip's logic.
+The IP is two blocks. csa_top is the analog macro on VDD (sg13_hv MOS, rppd, cap_cmim), whose signal path (bias, input stage, summing stage, output stage and difference network) is drawn and extracted. csa_sequencer is synthesisable SystemVerilog for the 1.2 V logic domain, placed and routed with the chip's logic.
 
 Block diagram
 -------------
@@ -95,7 +95,7 @@ csa_sequencer (sg13g2_stdcell, VDDD):
 Electrical characteristics
 --------------------------
 
-VDD from 2.7 V to 3.6 V, −40 °C to 125 °C, REF 1.2 V, OUT into 10 pF, unless the conditions say otherwise. Min and max are the extremes over the four sign-off corners, tt (3.3 V, 27 °C), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs) and ff_hot (3.6 V, 125 °C, passives bcs); typ is tt. A value in the typ column alone is a single figure at tt: a sigma over mismatch samples, or a figure that no analog corner bears on. "Extracted core" means csa_gm and csa_summing from their extracted layouts (capacitance only), with the other cells from their schematics. The table is generated from the sign-off run that it names, and the limits are the specification's or, for rows of the project's own, the project's.
+VDD from 2.7 V to 3.6 V, −40 °C to 125 °C, REF 1.2 V, OUT into 10 pF, unless the conditions say otherwise. Min and max are the extremes over the four sign-off corners, tt (3.3 V, 27 °C), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs) and ff_hot (3.6 V, 125 °C, passives bcs); typ is tt. A value in the typ column alone is a single figure at tt: a sigma over mismatch samples, or a figure that no analog corner bears on. "Extracted amplifier" means csa_bias, csa_gm, csa_summing, csa_output and csa_network from their extracted layouts (capacitance only), with the gates, the ladder and the shifters from their schematics. The table is generated from the sign-off run that it names, and the limits are the specification's or, for rows of the project's own, the project's.
 
 .. include:: characteristics.rst
 
@@ -221,7 +221,7 @@ Application notes
 -----------------
 
 Shunt
-   Connect INP and INN to the shunt's own sense terminals. Each input sees 10 kΩ through its shunt gate into the amplifier's input, which stands at (10·V_CM + V_REF)/11, so an input draws (V_CM − V_REF)/110 kΩ, about 19 µA with the shunt at 3.3 V. The difference network's own ratio sets the gain. The shunt gate's resistance adds to R1, and R2 carries an always-on gate of a tenth of the shunt gate's width at its inner end, so the ratio holds as the gate's resistance moves with corner and common mode. With REF at 1.2 V, OUT's range of 0.1 V to VDD − 0.1 V gives a sense range of −110 mV to +140 mV at 2.7 V and +230 mV at 3.6 V.
+   Connect INP and INN to the shunt's own sense terminals. Each input sees 10 kΩ through its shunt gate into the amplifier's input, which stands at (10·V_CM + V_REF)/11, so an input draws (V_CM − V_REF)/110 kΩ, about 19 µA with the shunt at 3.3 V. The difference network's own ratio sets the gain. The shunt gate's resistance adds to R1, and R2 carries an always-on gate of a tenth of the shunt gate's width at its inner end, so the ratio holds as the gate's resistance moves with corner and common mode. With REF at 1.2 V, OUT's range of 0.1 V to VDD − 0.1 V gives a sense range of −110 mV to +140 mV at 2.7 V and +230 mV at 3.6 V. The function bench drives both ends of that range at every corner, −110 mV with the shunt at 0 V and the top with INP at VDD, within the gain error given above. At the low end the amplifier's inputs stand at 9 mV, below the 0.1 V edge of the open-loop rows, and at ff_hot the p pair runs 31 mV into triode there, yet the loop gain still holds the gain (function bench of the run named above).
 
 REF
    REF returns the non-inverting arm's R2, which carries (V_CM − V_REF)/110 kΩ, at most about 23 µA with the shunt at 3.6 V and REF at 1.1 V. Drive it from a source of 10 Ω or less that can sink and source that current. A resistance r in series with REF drops the arm's current across itself, which reaches OUT in full, and unbalances the arms by r/100 kΩ. Every bench drives REF through 10 Ω.
@@ -235,14 +235,18 @@ VDDD absent
 Start-up
    The bias starts itself on VDD. On a 1 µs ramp every bias line and the output stage's current settle within 1 % in the time given above; on a slow ramp the bias follows VDD and settles within the time given for a 100 µs ramp after VDD stops.
 
-Drawn core
-----------
+Layout
+------
 
-csa_gm and csa_summing are drawn by KLayout scripts (``layout/csa_gm.py``, ``layout/csa_summing.py``) that place the kit's PCells one at a time, and are signed off by ``signoff run signoff/core.toml``: DRC with zero errors, an LVS match and capacitance extraction, with the rows gm_ratio and fold_headroom on the extracted cells. The input pairs are ABBA rows with dummies, the Zener halves sit beside the pairs they share a tail with, and the top sources and the mirror are common-centroid. The p pair and the Zener PMOS share an n-well on their tail node, apart from the VDD wells. The figures are rendered from the GDS by ``make layout-png``.
+Every cell on the signal path, csa_bias, csa_gm, csa_summing, csa_output and csa_network, is drawn by a KLayout script (``layout/CELL.py``) that places the kit's PCells one at a time, and is signed off by ``signoff run signoff/core.toml``: DRC with zero errors, an LVS match and capacitance extraction, with one row on each extracted cell (gm_ratio, fold_headroom, bias_settle, output_pm and network_cmrr). The beta multiplier's 1:4 pair and its mirror are common-centroid with dummies, the input pairs are ABBA rows with dummies, the Zener halves sit beside the pairs they share a tail with, the top sources and the mirror are common-centroid, the output stage's p and n paths are mirror images with their Miller capacitors' bottom plates on OUT, and the network's two arms are interleaved in one rppd array about a common centroid. Every figure in this datasheet marked "extracted amplifier" simulates those five cells from their extracted layouts, with estimated wire loads on the nets between them. The shunt, tie and tap gates, the ladder and the shifters are simulated from their schematics. The figures are rendered from the GDS by ``make layout-png``.
 
-The sign-off of the drawn core in the CI run that made the electrical characteristics gives:
+The sign-off of the drawn cells in the run that made the electrical characteristics gives:
 
 .. include:: core.rst
+
+.. figure:: layout_csa_bias.png
+
+   csa_bias.
 
 .. figure:: layout_csa_gm.png
 
@@ -252,4 +256,10 @@ The sign-off of the drawn core in the CI run that made the electrical characteri
 
    csa_summing.
 
-csa_output, the bias, the network, the gates, the ladder and the shifters are not drawn yet, and their figures above come from their schematics.
+.. figure:: layout_csa_output.png
+
+   csa_output.
+
+.. figure:: layout_csa_network.png
+
+   csa_network.
