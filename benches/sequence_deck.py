@@ -113,7 +113,7 @@ end
 set xtrtol=7
 
 * a sequencer that restarted would strobe again within 20 us of the sequence's end
-tran 50n {stop_us():g}u 0 100n
+tran 50n {stop_us():g}u 0 250n
 write sequence.raw v(vdd) v(vddd) v(out) v(ref) v(strobe) v(xdut.test) v(xdut.sh_on) v(xdut.tie_on)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 .endc

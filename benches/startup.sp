@@ -33,9 +33,9 @@ es_mno_g s_mno_g 0 xdut.xopamp.gn 0 1
 + @n.xs_mno.nsg13_hv_nmos[ids]
 .csparam ramp={ramp}
 .control
-* a slow ramp is stepped more coarsely, 50 ns at 100 us, still 1 % of the 5 us row
+* steps of at most 20 ns, 50 ns on a 100 us ramp, 1 % of the 5 us row
 let stop = ramp + 23u
-let most = 5n*max(1, ramp/10u)
+let most = 20n*max(1, ramp/40u)
 tran 5n $&stop 0 $&most
 
 * core current seen as the drop across the core resistor; the p lines as drives from VDD

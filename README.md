@@ -80,9 +80,9 @@ The project adds rows of its own for the headroom and quiescent current of the a
 | gm_ratio | ≤ 1.26 | 1.240 (1.218 at best) | tt | extracted csa_gm | gmsweep |
 | fold_headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted csa_summing | headroom |
 
-Eight planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs: the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (gbw_ratio, and model_gbw_ratio through the model), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle in `signoff/core.toml`), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap), the sequencer's break cycle between taps removed (logic_bench) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
+Nine planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs, each aimed at the shortest run that catches it. In `signoff/senseamp.toml`: the Miller capacitors drawn 118 µm square in the schematic and in csa_output's layout script, so the strobes read before the follower settles while each reading stays flat within its window (sequence_reading), the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (model_gbw_ratio, through the model), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap) and the sequencer's break cycle between taps removed (logic_bench). In `signoff/core.toml`: the same Zener fault (gm_ratio of the extracted csa_gm), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
 
-Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet (the test sequencer, the Python model, the OpenROAD flow and their planted faults), is listed in `signoff/pending`, which CI prints.
+Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
 At 3.6 V the class-AB control's NMOS would stand at 2.3 V of VDS, where its impact-ionisation current gave the Miller nodes a negative conductance and the open-loop amplifier a right-half-plane pole near 30 Hz at 27 °C and below. That device and its replica are therefore cascoded from a bias stack of their own (see the failure notes and the third design review), and the crossing runs at 3.6 V read a phase margin of at least 64.2°.
 
@@ -116,15 +116,12 @@ Two commands, from a clone on a machine with the tools below:
 | csa_gm | xschem, layout | complementary input pairs, tails, diode-connected PMOS/NMOS Zener |
 | csa_summing | xschem, layout | folded cascode with cascoded mirrors, n-pair loads mirrored into the bottom fold, degenerated mirror, floating class-AB control with its replica, the n side of both cascoded |
 | csa_output | xschem, layout | class-AB output, Miller cap_cmim with zero-nulling rppd |
-| csa_network | xschem | rppd difference network from one 5 kohm unit, always-on gates in R2 |
-
-| csa_output | xschem | class-AB output, Miller cap_cmim with zero-nulling rppd |
 | csa_network | xschem, layout | rppd difference network from one 5 kohm unit, always-on gates in R2 |
 | csa_ladder | xschem | 32 rppd units of 1 kohm between hv enable switches, taps at 1, 11, 21 and 31 units |
 | csa_tgate | xschem | hv transmission gate |
 | csa_shifter | xschem | 1.2 V to VDD level shifter with both outputs, cleared to 0 while VDDD is absent |
 | csa_interlock | xschem | break-before-make between the shunt gates and the tie gates |
-| csa_opamp | SPICE | csa_gm, csa_summing and csa_output |
+| csa_opamp | SPICE | csa_gm, csa_summing and csa_output, with estimated wire loads on the nets between them |
 | csa_top | SPICE | the whole IP: bias, amplifier, network, eight gates, ladder, seven shifters, interlock |
 | csa_sequencer | SystemVerilog (`rtl/`) | the test sequencer on sg13g2_stdcell at 1.2 V: TM synchronised by two flops and clearing every line at once, open, four taps of settle, strobe and break, close |
 
