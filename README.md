@@ -180,29 +180,31 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 
 | bench | what it runs | figures | time |
 |---|---|---|---|
-| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum | gain_min_db, gbw_min_mhz, gbw_ratio | 221 s |
-| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | 23 s |
-| headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror, class-AB control and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, control_mv, iq_min_ua, iq_max_ua | 33 s |
-| offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 106 s a sample |
-| startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current | settle_us, settle_after_ramp_us, leak_pct | 134 s |
-| supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | 68 s |
-| noise | csa_top, .noise at 10 kHz referred to the shunt, with the network's and the gates' shares read from the noise plot by `csa.post.noise` | input_nv | 7 s |
-| function | csa_top, eight shunt common modes from 0 V to VDD, two sense voltages each | gain_error_pct | 46 s |
-| tgate | one shunt gate swept from 0 V to VDD at 10 µA | ron_ohm | 1 s |
-| failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4 | gain_error_pct, gates_on, lines_stuck | 105 s |
-| abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together | overlap_ns, gap_ns | 138 s |
-| sequence | csa_top run through one test by csa_sequencer compiled by Icarus inside ngspice through d_cosim, the tester clock at 1 MHz from 50 Ω, OUT at the top rail when TM rises | strobes, taps, node_error_mv, reading_error_mv | 627 s |
-| logic | command: the sequencer's self-checking bench against a reference model of the test-mode table, and its reset test, in Icarus | failures | under 1 s |
-| flow | command: the kit's stock OpenROAD flow on the sequencer at 20 ns, slow and fast corners, 5 % derate, then the flow's KLayout deck | setup_slack_ns, hold_slack_ns, violations | 77 s |
-| model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | 92 s (149 s at ss_cold) |
+| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum; each point's operating point is written beside its response and held to its label | gain_min_db, gbw_min_mhz, gbw_ratio | {openloop} |
+| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | {stability} |
+| headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror, class-AB control and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, control_mv, iq_min_ua, iq_max_ua | {headroom} |
+| offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | {offset} a sample |
+| startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current, the currents read from sense copies | settle_us, settle_after_ramp_us, leak_pct | {startup} |
+| supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | {supply} |
+| noise | csa_top, an operating point whose shifter outputs must sit within 100 mV of their rails, then .noise at 10 kHz referred to the shunt, with the network's and the gates' shares read from the noise plot by `csa.post.noise` | input_nv | {noise} |
+| function | csa_top, the sense range's two ends (−(REF − 0.1 V)/10 with the shunt at 0 V, (VDD − 0.1 V − REF)/10 with INP at VDD) and eight shunt common modes from 0 V to VDD, two sense voltages each; the p pair's headroom at the low end from sense copies | gain_error_pct, pair_low_mv | {function} |
+| tgate | one shunt gate swept from 0 V to VDD at 10 µA | ron_ohm | {tgate} |
+| failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4; a switch conducts above 1 µA through sense copies with the whole supply across them | gain_error_pct, gates_on, lines_stuck | {failsafe} |
+| abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together; the shunt and tie gates judged by the current of their sense copies | overlap_ns, gap_ns | {abort} |
+| sequence | csa_top run through one test by csa_sequencer compiled by Icarus inside ngspice through d_cosim, the tester clock at 1 MHz from 50 Ω, paused for 40 µs before each strobe's end so that the tap settles to its DC value, OUT at the top rail when TM rises | strobes, taps, node_error_mv, reading_error_mv, flatness_mv | {sequence} |
+| logic | command: the sequencer's self-checking bench against a reference model of the test-mode table, and its reset test, in Icarus | failures | {logic} |
+| flow | command: the kit's stock OpenROAD flow on the sequencer at 20 ns, slow and fast corners, 5 % derate, then the flow's KLayout deck | setup_slack_ns, hold_slack_ns, violations | {flow} |
+| model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | {model} |
+
+The sequence bench leaves the sequencer's input pin buffer out of the clock path and sets ngspice's `xtrtol` to 7, the time-step tolerance of every other bench, which ngspice otherwise drops to 1 for the whole circuit once any XSPICE device is present. At tt this took the bench from 7.7 to 2.5 minutes, and moved its figures by at most 2.5 nV (`signoff sim signoff/senseamp.toml sequence --corner tt` before and after; rail_mv, node_error_mv and the other readings agree to five digits). The abort, supply, failsafe, offset, startup and sequence benches take larger maximum time steps than before, at most 20 ns to 250 ns, where the edges set the step anyway. At tt their figures moved by at most 0.0002 % of gain error (failsafe) and 3 ns of settling (startup), and the offset samples agree to seven digits.
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
 
 The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_startup`) ramps VDD from 0 V in 1 µs into the extracted csa_bias alone, loaded by copies of the tail, bias and cascode devices that its lines drive in csa_gm and csa_summing (drain, source and bulk on the rail, which loads a line at least as much as the device does) and 20 fF of distribution on each line. It gives bias_settle, the slowest of the core current, VBP, VBN, VCP and VCN to settle within 1 % after VDD reaches 2.7 V, in about 10 s a corner. Both start-up benches read the injector's and the core branch's currents from sense copies driven by their nets' voltages, since the extracted cell renames its devices.
 
-`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 884 figures to their rows with 2 missed, both on the 100 µs ramp: the startup row's figure, counted from VDD reaching 2.7 V, reads 18.2 µs at tt and 18.6 µs at ff_hot, because the bias follows VDD until the ramp ends. That row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 2.0 µs over every crossing. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the class-AB control's at least 177 mV (ss_cold with bcs passives), the GBW ratio at most 1.272 (ss_cold with bcs passives), the GBW at least 2.60 MHz (ff_hot with wcs passives) and the phase margin at least 62.8° (ss_cold with bcs passives). At 3.6 V the lowest phase margin is 64.2° (ff at −40 °C).
+`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 884 figures to their rows with 2 missed, both on the 100 µs ramp: the startup row's figure, counted from VDD reaching 2.7 V, reads 18.2 µs at tt and 18.6 µs at ff_hot, because the bias follows VDD until the ramp ends. That row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 2.0 µs over every crossing. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the class-AB control's at least 177 mV (ss_cold with bcs passives), the GBW ratio at most 1.272 (ss_cold with bcs passives), the GBW at least 2.60 MHz (ff_hot with wcs passives) and the phase margin at least 62.8° (ss_cold with bcs passives). At 3.6 V the lowest phase margin is 64.2° (ff at −40 °C). That run was made before csa_bias, csa_output and csa_network were drawn and before the bench repairs of the fourth design review, on csa_gm and csa_summing extracted, and has not been repeated since, so `doc/crossings.txt` speaks for that design.
 
-`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt, both on the schematic, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. Its last run, 200 and 20 samples, gives an offset sigma of 0.72, 0.66, 0.66 and 0.83 mV at the four taps and GBW ratios from 1.229 to 1.281 over the open-loop samples, with no sample outside its rows.
+`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) at tt and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt and at ss_cold, where the GBW ratio has its least margin, all on the schematic, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. Its last run, at commit 097db62 with the five drawn cells' schematics, gives an offset sigma of 0.72, 0.66, 0.66 and 0.83 mV at the four taps, GBW ratios from 1.231 to 1.282 over the tt samples and from 1.232 to 1.270 over the ss_cold samples (1.252 at nominal on the schematic, 1.265 on the extracted amplifier), with no sample outside its rows.
 
 `make plots` draws the datasheet's figures into `doc/plots` with `csa/plots.py`. It runs the openloop, stability, function and startup benches and `benches/noise_spectrum.sp` (the noise bench's circuit, .noise from 10 Hz to 1 MHz, added by `benches/plots.toml`) afresh at tt, ss_cold, ss_hot and ff_hot on the netlists of `signoff/senseamp.toml`, and reads the offset samples that `make mismatch` left, without rerunning them; it stops if they are missing. The figures are GBW against common mode with 1.30 times the lowest GBW of each corner, the phase margins at the three common modes, the follower's loop gain at tt, the gain error against the shunt's common mode, the offset at each tap, the input-referred noise spectrum and the start-up waveforms, each with its limits from the rows and a title naming the netlists that were simulated. The layout figures come from `make layout-png`, which `make plots` runs first.
 
