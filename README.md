@@ -196,7 +196,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | flow | command: the kit's stock OpenROAD flow on the sequencer at 20 ns, slow and fast corners, 5 % derate, then the flow's KLayout deck | setup_slack_ns, hold_slack_ns, violations | {flow} |
 | model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | {model} |
 
-The sequence bench leaves the sequencer's input pin buffer out of the clock path and sets ngspice's `xtrtol` to 7, the time-step tolerance of every other bench, which ngspice otherwise drops to 1 for the whole circuit once any XSPICE device is present. At tt this took the bench from 7.7 to 2.5 minutes, and moved its figures by at most 2.5 nV (`signoff sim signoff/senseamp.toml sequence --corner tt` before and after; rail_mv, node_error_mv and the other readings agree to five digits). The abort, supply, failsafe, offset, startup and sequence benches take larger maximum time steps than before, at most 20 ns to 250 ns, where the edges set the step anyway. At tt their figures moved by at most 0.0002 % of gain error (failsafe) and 3 ns of settling (startup), and the offset samples agree to seven digits.
+The sequence bench leaves the sequencer's input pin buffer out of the clock path and sets ngspice's `xtrtol` to 7, the time-step tolerance of every other bench, which ngspice otherwise drops to 1 for the whole circuit once any XSPICE device is present. At tt this took the bench from 7.7 to 2.5 minutes, and moved its figures by at most 2.5 nV (`signoff sim signoff/senseamp.toml sequence --corner tt` before and after; rail_mv, node_error_mv and the other readings agree to five digits). The abort, supply, failsafe, offset, startup and sequence benches take larger maximum time steps than before, at most 20 ns to 250 ns, where the edges set the step anyway. At tt their figures moved by at most 0.0002 % of gain error (failsafe) and 3 ns of settling (startup), and the offset samples agree to seven digits. The offset bench also takes a truncation-error factor (`trtol`) of 20 against the default 7, which drops a quarter of its steps at the control edges, where nothing is read, and moves its readings at tt by at most 0.2 nV.
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
 
