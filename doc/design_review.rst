@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, a second review added two cases on the test mode, and a third review read the schematic after it ran at four corners. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures name their bench and say whether they come from the schematic or the extracted core (csa_gm and csa_summing drawn and extracted, every other block from its schematic). Unless a row says otherwise, extracted-core figures come from ``signoff run signoff/senseamp.toml`` in CI on a clean clone.
+The plan was reviewed before design work began, a second review added two cases on the test mode, and a third review read the schematic after it ran at four corners. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures name their bench and say whether they come from the schematic or the extracted amplifier (csa_bias, csa_gm, csa_summing, csa_output and csa_network drawn and extracted, the gates, the ladder and the shifters from their schematics). Unless a row names another run, they come from ``signoff run`` of ``signoff/senseamp.toml`` and ``signoff/core.toml`` in ``.ci/run`` on a clean clone at commit 6da39a1. Figures of ``make crossings`` come from its last run, made when csa_gm and csa_summing alone were drawn and before the fourth review's bench repairs, and say so.
 
 First review
 ------------
@@ -19,62 +19,62 @@ First review
      - With VDD on and VDDD at 0 V the shifter latches settle by mismatch, and with an active-low shunt enable a clean 0 opens the shunt.
      - fatal
      - Every control line is active high for a test action, so all zeros is normal mode. Each shifter has an hv clear that forces its latch to 0 while VDDD is absent.
-     - Run. failsafe at four corners, VDDD absent at power-up and stepped 1.2 → 0 → 1.08 V: gain error at most 0.047 % (ss_hot), no tie, tap or ladder switch on.
+     - Run. failsafe at four corners, VDDD absent at power-up and stepped 1.2 → 0 → 1.08 V: gain error at most 0.038 % (ss_cold), no tie, tap or ladder switch conducting 1 µA.
    * - 2
      - Total gm dips to 0.83 of its end value at each handover (ratio 1.207 for ideal devices), and body effect, DIBL and Zener sizing add to it.
      - serious
      - n pair and Zener NMOS at L = 2 um, PMOS wells on the tail node, Zener from the pair's fingers, n tail ratio centred by a gm sweep over the four corners.
-     - Run. openloop on the extracted core at four corners with 5 mV refinement: ratio 1.188 to 1.267 (ss_cold). gmsweep on the extracted csa_gm: gm ratio 1.218 to 1.240. ``make gm-sweep`` with the Zener ±10 % and the tail ratio ±5 % on the schematic of the first cut: worst 1.293 at tt with the tail 5 % wide (``doc/gmsweep.txt``). ``make mismatch``: 1.230 to 1.281 over 20 schematic samples at tt.
+     - Run. openloop on the extracted amplifier at four corners with 5 mV refinement: ratio 1.188 to 1.265 (ss_cold). gmsweep on the extracted csa_gm: gm ratio 1.218 to 1.240. ``make gm-sweep`` with the Zener ±10 % and the tail ratio ±5 % on the schematic of the first cut: worst 1.293 at tt with the tail 5 % wide (``doc/gmsweep.txt``). ``make mismatch``: 1.230 to 1.281 over 20 schematic samples at tt.
    * - 3
      - With I0 = 2.5 uA and Cc = 5.5 pF the GBW at ss_hot is only 14 % above the 2 MHz row.
      - serious
      - I0 = 3 uA and Cc near 5 pF. Output pole placed for the ff_hot peak.
-     - Run. openloop on the extracted core: gbw_min 2.43 MHz at ss_hot. stability on the extracted core: 67.6 deg at ff_hot at mid-range, the lowest margin of any corner.
+     - Run. openloop on the extracted amplifier: gbw_min 2.42 MHz at ss_hot. stability on the extracted amplifier: 66.8 deg at ff_hot at mid-range, the lowest margin of any corner.
    * - 4
      - Per-device mismatch taken as a pair figure makes the offset 4.24 mV, and a 30-sample sigma can read 1.21 times high.
      - serious
      - Budget from per-instance figures: amplifier 2.9 mV, network and gates 1.0 mV, total 3.1 mV.
-     - Run. offset on the extracted core, 30 samples at tt: sigma 0.61, 0.55, 0.56 and 0.73 mV at the four taps. ``make mismatch``, 200 schematic samples at tt: 0.73, 0.66, 0.66 and 0.84 mV (``doc/mismatch.txt``).
+     - Run. offset on the extracted amplifier, 30 samples at tt: sigma 0.75, 0.69, 0.68 and 0.81 mV at the four taps. ``make mismatch``, 200 schematic samples at tt: 0.72, 0.66, 0.66 and 0.83 mV (``doc/mismatch.txt``).
    * - 5
      - A 10 MHz tester clock gives SETTLE about two closed-loop time constants, so strobes read an unsettled output.
      - serious
      - Tester clock at most 1 MHz, SETTLE = 16 us, open step 4 us.
-     - Not yet run: the sequencer and the sequence bench are not built. The lowest open-loop GBW on the extracted core is 2.43 MHz (ss_hot), so the closed-loop time constant 11/(2π·GBW) is 0.72 us and 16 us is 22 time constants.
+     - Run. The lowest open-loop GBW on the extracted amplifier is 2.42 MHz (ss_hot), so the closed-loop time constant 11/(2π·GBW) is 0.72 us and 16 us is 22 time constants. sequence at four corners, the sequencer at 1 MHz with OUT at the top rail when TM rises: every strobe reads within 6.5e-5 mV of its tap's DC reading after a 40 us hold (fourth review, row 2).
    * - 6
      - The always-on gate in R2 cancels the shunt gate's Ron only in part, and the residual peaks between the usual test points.
      - serious
      - Shunt gate Ron at most 150 ohm anywhere in the range at ss_cold, main gate ten unit gates, R2 gate one. Eight shunt common modes including the worst point.
-     - Run. tgate bench: 122 ohm at ss_cold, 134 ohm at ss_hot. function bench: 0.074 % at tt (worst at 2.51 V), 0.090 % at ss_cold, 0.084 % at ss_hot, 0.094 % at ff_hot. The ff_hot figure was 0.98 % at 0 V with a −50 mV sense voltage until the fold nodes were lowered (see the failure notes). ``make crossings`` at REF 1.1 V and 1.3 V at tt, ss_cold and ff_hot (extracted core): at most 0.114 % (ss_cold, REF 1.1 V). A 50 mV common-mode sweep is not run.
+     - Run. tgate bench: 122 ohm at ss_cold, 134 ohm at ss_hot. function bench, now with the sense range's ends: 0.075 % at tt (worst at 2.51 V), 0.091 % at ss_cold, 0.087 % at ss_hot, 0.070 % at ff_hot. The ff_hot figure was 0.98 % at 0 V with a −50 mV sense voltage until the fold nodes were lowered (see the failure notes). ``make crossings`` at REF 1.1 V and 1.3 V at tt, ss_cold and ff_hot (its last run, csa_gm and csa_summing extracted): at most 0.114 % (ss_cold, REF 1.1 V). A 50 mV common-mode sweep is not run.
    * - 7
      - When TM falls during a tap, the seven shifters flip together and a shunt gate turns on before a tie gate is off, shorting the ladder into the shunt.
      - minor
      - hv interlock: a shunt gate closes only after both tie gates are off, and the reverse.
-     - Run. abort at four corners: no overlap, and at least 2.2 ns between one pair turning off and the other turning on (tt). The planted fault without the cross-coupling reads 1.5 ns of overlap.
+     - Run. abort at four corners, each gate judged by the current of its sense copies: no overlap, and at least 2.1 ns between one pair stopping and the other starting (tt). The planted fault without the cross-coupling reads 1.0 to 2.3 ns of overlap.
    * - 8
      - A release device driven by the weak-inversion core never turns fully off, and settle_us cannot see the leak.
      - minor
      - The start-up injector is released by a mirrored copy of the core current.
-     - Run. startup on the extracted core at four corners: every bias line and the output current settled in 1.19 to 1.86 us, and the injector carries at most 0.001 % of the core current.
+     - Run. startup on the extracted amplifier at four corners: every bias line and the output current settled in 1.26 to 1.93 us (ss_cold), and the injector carries at most 0.001 % of the core current. bias_settle on the extracted csa_bias alone: 0.57 to 1.41 us.
    * - 9
      - REF at 0.2 V with a 0 V shunt puts the amplifier inputs at 0.018 V.
      - minor
      - REF range 1.1 V to 1.3 V.
-     - Run. ``make crossings`` at REF 1.1 V and 1.3 V at tt, ss_cold and ff_hot (extracted core): headroom at least 60.4 mV, open-loop gain at least 121.6 dB, gain error at most 0.114 %.
+     - Run. ``make crossings`` at REF 1.1 V and 1.3 V at tt, ss_cold and ff_hot (its last run, csa_gm and csa_summing extracted): headroom at least 60.4 mV, open-loop gain at least 121.6 dB, gain error at most 0.114 %.
    * - 10
      - Icarus through d_cosim writes 0 to every input at time 0, so TM low gives no edge for the asynchronous clear.
      - minor
      - Logic benches raise TM at time 0 and drop it at 10 ns.
-     - Not yet run: the sequencer is not built.
+     - Run. The logic bench raises TM at 0 and drops it at 10 ns, and its reset test fails on any unknown output: 0 failures of 611 checks. The sequence bench starts the same way, and its sequencer walks four taps at every corner.
    * - 11
      - A 5 kohm ladder unit lets tap 3 sag to 0.54·VDD under the network's load.
      - minor
      - Ladder unit of 1 kohm (rppd 2 um by 7.4 um).
-     - Run. offset prints each loaded test-node voltage against its expected value: at most 2.6 mV off over 30 samples at tt, and 6.2 mV at ss_hot without mismatch.
+     - Run. offset prints each loaded test-node voltage against its expected value: at most 4.0 mV off over 30 samples at tt, and 6.2 mV at ss_hot without mismatch.
    * - 12
      - hv NMOS flicker noise takes the input noise over the 40 nV/rtHz stretch row at ss_hot.
      - minor
      - n pair WL of 800 um², long summing-stage mirror.
-     - Run. noise on the extracted core at four corners: 37.4 to 52.6 nV/rtHz (ss_hot), stretch row unmet. On the schematic of the first cut the summing stage's top sources and mirror gave 34 nV/rtHz of 42.0 at tt; after the third review's repairs the mirror is degenerated and ss_hot fell from 55.3 to 52.6.
+     - Run. noise on the extracted amplifier at four corners: 37.4 to 52.6 nV/rtHz (ss_hot), stretch row unmet. On the schematic of the first cut the summing stage's top sources and mirror gave 34 nV/rtHz of 42.0 at tt; after the third review's repairs the mirror is degenerated and ss_hot fell from 55.3 to 52.6.
 
 Second review
 -------------
@@ -92,12 +92,12 @@ Second review
      - With the ladder enable inverted, the test node floats at (REF + OUT)/2 and every offset row still passes, while the ladder draws about 100 uA in normal mode under the 500 uA row.
      - serious
      - The offset bench measures the test node at every strobe against the tap's loaded voltage (row offset_test_node, at most 20 mV), and the supply bench measures the ladder's current with every line low (row ladder_off, at most 1 uA).
-     - Fixed, and run. offset_test_node reads at most 2.6 mV over 30 samples, and 1.95 V with the ladder enable swapped by a planted fault. ladder_off reads at most 0.006 µA, and 123 µA under the same fault. The sequence bench gets the same test-node check when the sequencer is built.
+     - Fixed, and run. offset_test_node reads at most 4.0 mV over 30 samples, and offset_test_node_corners at least 1.38 V at every corner with the ladder enable swapped by a planted fault. ladder_off reads at most 0.006 µA, and 76 to 123 µA under the same fault. The sequence bench holds its own strobes to the same test-node check: at most 6.2 mV (ss_hot).
    * - 2
      - VDDD is lost during a tap. A plain cross-coupled shifter keeps its 1, so the shunt stays open and the ladder stays on.
      - serious
      - The shifter's clear is a long PMOS pair from VDD, gated by VDDD, that pulls the node which IN discharges back high when VDDD is absent, and an NMOS driven by that node which pulls the output side low. It overrides the latch and needs no control line to be low first.
-     - Fixed, and run. failsafe selects tap 4 with every line at 1.08 V and then removes VDDD with the lines still high. No line is left in test state at any corner, and the gain error afterwards is at most 0.037 %. A planted fault with the clear gated from VDD leaves four lines in test state.
+     - Fixed, and run. failsafe selects tap 4 with every line at 1.08 V and then removes VDDD with the lines still high. No line is left in test state at any corner, and the gain error afterwards is at most 0.035 % (ss_cold). A planted fault with the clear gated from VDD leaves four lines in test state.
 
 Third review
 ------------
@@ -117,22 +117,22 @@ The schematic was read after its first runs at four corners, with operating poin
      - ff_hot with the amplifier inputs at 0.1 V: the p pair has 0.151 V of VDS against a saturation voltage of 0.139 V, the top sources 0.266 V against 0.257 V and the mirror 0.343 V against 0.307 V. The fold nodes rise when hot while the p pair's VSG falls, and the top sources run at about 0.27 V of overdrive into a fixed 0.25 V.
      - serious
      - The top sources run at a third of the unit density from their own diode, the mirror at W/L = 48 (192 um by 4 um), the p cascodes at half density. VCN is an MN10 replica standing on half of a p-pair replica plus a PTAT step, so the fold nodes sit midway between the mirror's and the p pair's saturation at every corner (0.29 V at ff_hot, 0.34 V at tt, 0.36 V at ss_cold). VCP is one n unit through 88 kohm, a PTAT drop that follows the top sources' saturation voltage.
-     - Run. headroom bench (row headroom, at least 50 mV, from sense copies of the devices, so it runs on the extracted core): smallest margin 128 mV at tt, 96 mV at ss_cold (top sources), 103 mV at ss_hot and 60 mV at ff_hot (mirror, with the p pair at 66 mV). The 100 mV aim is not met at ff_hot and ss_cold (see the failure notes).
+     - Run. headroom bench (row headroom, at least 50 mV, from sense copies of the devices, so it runs on the extracted core): smallest margin 129 mV at tt, 97 mV at ss_cold (top sources), 103 mV at ss_hot and 61 mV at ff_hot (mirror, with the p pair at 66 mV). The 100 mV aim is not met at ff_hot and ss_cold (see the failure notes).
    * - 2
      - The class-AB quiescent current moves fourfold, from 39 uA at ss_cold with the inputs at 0.1 V to 161 uA at ff_hot. The floating control carries the right branch's current, which the n pair pulls down with common mode, and the replica floating source carries 0.27 uA against 12.27 uA.
      - moderate
      - The n pair drives PMOS loads mirrored crosswise into the bottom fold, so both summing branches carry the top sources' 12 uA at any common mode. The floating source's NMOS gets its own gate line from a replica of the mirror, degenerated as the mirror is, so it splits the branch current as the control does (within 15 % at every corner).
-     - Run. headroom bench, rows output_iq_low (at least 40 uA) and output_iq_high (at most 200 uA): 55 to 69 uA at ss_cold, 91 to 111 uA at tt, 106 to 119 uA at ss_hot and 142 to 167 uA at ff_hot. The spread between corners is the PTAT bias current, 0.69 to 1.45 times its tt value.
+     - Run. headroom bench, rows output_iq_low (at least 40 uA) and output_iq_high (at most 200 uA): 54 to 68 uA at ss_cold, 87 to 107 uA at tt, 105 to 117 uA at ss_hot and 135 to 160 uA at ff_hot. The spread between corners is the PTAT bias current, 0.69 to 1.45 times its tt value.
    * - 3
      - The startup bench judges only the drop across the core resistor, the fastest node, so a slow VCN, VCP or output bias cannot fail the row.
      - moderate
      - settle_us is the slowest of the core current, VBP and VCP (as drives from VDD), VBN, VCN and the output stage's quiescent current, each within 1 % of its final value.
-     - Run. startup on the extracted core: 1.86 us at ss_cold, where the output current is the slowest line. On a 100 us ramp (row startup_slow_ramp) every line is within 1 % at most 1.12 us after VDD reaches its final value.
+     - Run. startup on the extracted amplifier: 1.93 us at ss_cold, where the output current is the slowest line. On a 100 us ramp (row startup_slow_ramp) every line is within 1 % at most 1.17 us after VDD reaches its final value.
    * - 4
      - The supply bench runs at one common mode, while the quiescent current moved by 36 % with it at ss_cold.
      - minor
      - idd_ua is the largest of three plateaus with the shunt at 0 V, VDD/2 and VDD.
-     - Run. supply on the extracted core: 180 uA at tt. On the schematic at ss_cold the three plateaus are 117, 117 and 113 uA.
+     - Run. supply on the extracted amplifier: 179 uA at tt. On the schematic at ss_cold the three plateaus are 117, 117 and 113 uA.
    * - 5
      - The start-up pull-up is in strong inversion, so its current grows with supply, and the release margin is 1.38 at ff, −40 °C, 3.6 V with wcs resistors. The Zener carries 7 % of the p tail at 0.1 V at ff_hot.
      - minor
@@ -142,7 +142,7 @@ The schematic was read after its first runs at four corners, with operating poin
      - The crossing runs at 3.6 V and 27 °C or below (ff at −40 °C, tt, and ff_hot with wcs resistors) found the follower's loop gain at −180 deg at its lowest frequency: the open-loop amplifier has a right-half-plane pole near 30 Hz. The class-AB control's NMOS stands at 2.3 V of VDS, and its impact-ionisation current gives the Miller nodes a negative conductance of about 0.9 nS.
      - serious
      - The n control MNA and its replica MNF stand under cascodes MNAC and MNFC, gated from VABNC, a stack of its own one unit above a copy of VABN, so MNA keeps about one VGS of VDS. At 2.7 V only the cascodes' gate sags, and the output current keeps its bias.
-     - Run. make crossings on the extracted core: at every 3.6 V crossing the stability bench reads at least 76.4, 66.6 and 64.2 deg (ff at −40 °C), and the lowest open-loop gain is 120.2 dB there. New row control_headroom (at least 50 mV) on the class-AB pair and the cascode: 190 mV at ss_cold, 177 mV at worst over the crossings.
+     - Run. ``make crossings`` (its last run, csa_gm and csa_summing extracted): at every 3.6 V crossing the stability bench reads at least 76.4, 66.6 and 64.2 deg (ff at −40 °C), and the lowest open-loop gain is 120.2 dB there. New row control_headroom (at least 50 mV) on the class-AB pair and the cascode: 190 mV at ss_cold, 177 mV at worst over the crossings.
 
 Fourth review
 -------------

@@ -27,23 +27,23 @@ The datasheet, `doc/datasheet.rst`, is the reference for integrating the IP: its
 
 ## Results
 
-Every figure below comes from the run of `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at commit e175eee, unless the row says otherwise. That configuration simulates the extracted csa_gm and csa_summing (capacitance only) in every bench, with csa_bias, csa_output, the network, the gates and the test-mode cells from their schematics, so "extracted core" below means exactly that. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
+Every figure below comes from `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at commit 6da39a1, unless the row says otherwise. That configuration simulates csa_bias, csa_gm, csa_summing, csa_output and csa_network from their extracted layouts (capacitance only) in every bench, with estimated wire loads on the nets between them and the gates, the ladder and the shifters from their schematics, so "extracted amplifier" below means exactly that. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
-| dc_gain | ≥ 70 dB | 111.2 dB (121.7 at best) | ff_hot | extracted core | openloop |
-| gbw | ≥ 2 MHz | 2.42 MHz (3.69 at best) | ss_hot | extracted core | openloop |
-| gbw_ratio | ≤ 1.30 | 1.263 (1.190 at best) | ss_cold | extracted core | openloop |
-| gbw_ratio_stretch | ≤ 1.20 | 1.263, unmet at three corners | ss_cold | extracted core | openloop |
-| pm_low, pm_mid, pm_high | ≥ 55° | 77.9°, 67.1°, 70.8° | ff_hot, ff_hot, tt | extracted core | stability |
-| offset_tap1 to offset_tap4 | σ ≤ 4 mV | 0.62, 0.65, 0.68, 0.80 mV | tt, 30 samples | extracted core | offset |
-| startup | ≤ 5 µs | 1.81 µs | ss_cold | extracted core | 78 s |
-| supply_current | ≤ 500 µA | 179 µA | tt | extracted core | supply |
-| noise_stretch | ≤ 40 nV/√Hz | 52.6 nV/√Hz (37.4 at best), unmet | ss_hot | extracted core | noise |
-| function_typical | ≤ 0.5 % | 0.075 % | tt | extracted core | function |
-| function | ≤ 1.5 % | 0.091 % | ss_cold | extracted core | 38 s |
-| test_sequence | 4 strobes | 4 | every corner | extracted core, sequencer RTL in Icarus | sequence |
-| model_gbw | ≤ 10 % | 6.61 % (3.90 at best) | ff_hot | model against extracted core | model |
+| dc_gain | ≥ 70 dB | 111.2 dB (121.7 at best) | ff_hot | extracted amplifier | openloop |
+| gbw | ≥ 2 MHz | 2.42 MHz (3.68 at best) | ss_hot | extracted amplifier | openloop |
+| gbw_ratio | ≤ 1.30 | 1.265 (1.188 at best) | ss_cold | extracted amplifier | openloop |
+| gbw_ratio_stretch | ≤ 1.20 | 1.265, unmet at three corners | ss_cold | extracted amplifier | openloop |
+| pm_low, pm_mid, pm_high | ≥ 55° | 77.8°, 66.8°, 70.4° | ff_hot, ff_hot, tt | extracted amplifier | stability |
+| offset_tap1 to offset_tap4 | σ ≤ 4 mV | 0.75, 0.69, 0.68, 0.81 mV | tt, 30 samples | extracted amplifier | offset |
+| startup | ≤ 5 µs | 1.93 µs | ss_cold | extracted amplifier | startup |
+| supply_current | ≤ 500 µA | 179 µA | tt | extracted amplifier | supply |
+| noise_stretch | ≤ 40 nV/√Hz | 52.6 nV/√Hz (37.4 at best), unmet | ss_hot | extracted amplifier | noise |
+| function_typical | ≤ 0.5 % | 0.075 % | tt | extracted amplifier | function |
+| function | ≤ 1.5 % | 0.091 % | ss_cold | extracted amplifier | function |
+| test_sequence | 4 strobes | 4 | every corner | extracted amplifier, sequencer RTL in Icarus | sequence |
+| model_gbw | ≤ 10 % | 6.58 % (3.92 at best) | ff_hot | model against extracted amplifier | model |
 | logic_bench | 0 failures | 0 of 611 checks | | RTL in Icarus | logic |
 | setup_slack | ≥ 0 ns | 15.30 ns | slow | routed sequencer | flow |
 | hold_slack | ≥ 0 ns | 0.125 ns | fast | routed sequencer | flow |
@@ -53,32 +53,36 @@ The project adds rows of its own for the headroom and quiescent current of the a
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
-| headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted core | 18 s |
-| control_headroom | ≥ 50 mV | 190 mV | ss_cold | extracted core | headroom |
-| output_iq_low | ≥ 40 µA | 54.2 µA | ss_cold | extracted core | headroom |
-| output_iq_high | ≤ 200 µA | 160.4 µA | ff_hot | extracted core | headroom |
-| startup_slow_ramp | ≤ 5 µs | 1.14 µs after VDD reaches its final value on a 100 µs ramp | ss_cold | extracted core | startup |
-| offset_test_node | ≤ 20 mV | 2.6 mV | tt, 30 samples | extracted core | offset |
-| offset_test_node_corners | ≤ 20 mV | 6.2 mV | ss_hot | extracted core | offset |
-| sequence_test_node | ≤ 20 mV | 6.2 mV | ss_hot | extracted core, sequencer RTL in Icarus | sequence |
-| sequence_reading | ≤ 0.4 mV | under 0.0001 mV | every corner | extracted core, sequencer RTL in Icarus | sequence |
-| sequence_taps | 4 taps | 4 | every corner | extracted core, sequencer RTL in Icarus | sequence |
+| headroom | ≥ 50 mV | 60.7 mV (129.2 at tt) | ff_hot | extracted amplifier | headroom |
+| control_headroom | ≥ 50 mV | 190 mV | ss_cold | extracted amplifier | headroom |
+| output_iq_low | ≥ 40 µA | 54.2 µA | ss_cold | extracted amplifier | headroom |
+| output_iq_high | ≤ 200 µA | 160.4 µA | ff_hot | extracted amplifier | headroom |
+| startup_slow_ramp | ≤ 5 µs | 1.17 µs after VDD reaches its final value on a 100 µs ramp | ss_cold | extracted amplifier | startup |
+| offset_test_node | ≤ 20 mV | 4.0 mV | tt, 30 samples | extracted amplifier | offset |
+| offset_test_node_corners | ≤ 20 mV | 6.2 mV | ss_hot | extracted amplifier | offset |
+| sequence_test_node | ≤ 20 mV | 6.2 mV | ss_hot | extracted amplifier, sequencer RTL in Icarus | sequence |
+| sequence_reading | ≤ 0.4 mV | 0.00006 mV against the tap's DC reading after a 40 µs hold | ss_cold | extracted amplifier, sequencer RTL in Icarus | sequence |
+| sequence_flatness | ≤ 0.4 mV | 0.00001 mV within the strobe's own window | ss_cold | extracted amplifier, sequencer RTL in Icarus | sequence |
+| sequence_taps | 4 taps | 4 | every corner | extracted amplifier, sequencer RTL in Icarus | sequence |
 | model_gbw_ratio | ≤ 1.30 | 1.263 (1.144 at best) | ss_cold | model | model |
 | shunt_gate_ron | ≤ 150 Ω | 134 Ω | ss_hot | schematic | tgate |
-| ladder_off | ≤ 1 µA | 0.006 µA | ff_hot | extracted core | supply |
-| failsafe_gain | ≤ 1.5 % | 0.040 % | ss_cold | extracted core | failsafe |
-| failsafe_gates | 0 | 0 | every corner | extracted core | failsafe |
-| failsafe_tap_loss | 0 | 0 | every corner | extracted core | failsafe |
-| abort_overlap | 0 ns | 0 ns | every corner | extracted core | abort |
+| ladder_off | ≤ 1 µA | 0.006 µA | ff_hot | extracted amplifier | supply |
+| failsafe_gain | ≤ 1.5 % | 0.038 % | ss_cold | extracted amplifier | failsafe |
+| failsafe_gates | 0 | 0 | every corner | extracted amplifier | failsafe |
+| failsafe_tap_loss | 0 | 0 | every corner | extracted amplifier | failsafe |
+| abort_overlap | 0 ns | 0 ns | every corner | extracted amplifier | abort |
 
-`signoff run -v signoff/core.toml`, in the same CI run, signs the drawn core off:
+`signoff run -v signoff/core.toml`, in the same CI run, signs the drawn cells off:
 
 | row or check | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
-| drc | no violation | none in either cell | | layout | |
-| lvs | match | 8 devices and 10 ports of csa_gm, 41 devices and 12 ports of csa_summing | | layout | |
+| drc | no violation | none in any of the five cells | | layout | |
+| lvs | match | 19 devices and 6 ports of csa_bias, 8 and 10 of csa_gm, 41 and 12 of csa_summing, 6 and 5 of csa_output, 48 and 8 of csa_network | | layout | |
 | gm_ratio | ≤ 1.26 | 1.240 (1.218 at best) | tt | extracted csa_gm | gmsweep |
-| fold_headroom | ≥ 50 mV | 60.4 mV (128.1 at tt) | ff_hot | extracted csa_summing | headroom |
+| fold_headroom | ≥ 50 mV | 60.7 mV (129.2 at tt) | ff_hot | extracted csa_summing | headroom |
+| bias_settle | ≤ 5 µs | 1.41 µs (0.57 at best) | tt | extracted csa_bias | bias_startup |
+| output_pm | ≥ 55° | 66.8° (74.2 at best) | ff_hot | extracted csa_output | stability |
+| network_cmrr | ≥ 80 dB | 138.8 dB (140.6 at best) | ss_hot | extracted csa_network | network |
 
 Nine planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs, each aimed at the shortest run that catches it. In `signoff/senseamp.toml`: the Miller capacitors drawn 118 µm square in the schematic and in csa_output's layout script, so the strobes read before the follower settles while each reading stays flat within its window (sequence_reading), the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (model_gbw_ratio, through the model), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap) and the sequencer's break cycle between taps removed (logic_bench). In `signoff/core.toml`: the same Zener fault (gm_ratio of the extracted csa_gm), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
 
@@ -93,7 +97,9 @@ Two commands, from a clone on a machine with the tools below:
     make typical     # builds the netlists and the layout, and runs every bench at tt, printing its figures
     make test        # installs the Python packages and runs the measurement tests
 
-`.ci/run` builds everything from source, the netlists and the drawn cells' GDS, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone at commit e175eee, with nothing else running on 8 cores, `.ci/run` took 41.5 minutes, over the specification's aim of 30: `signoff run signoff/core.toml` about one minute, the benches of `signoff/senseamp.toml` 23 minutes, bound by the sequence bench (about 11 minutes a corner, its 1 MHz clock edges holding the time step of the whole extracted circuit down), and its planted faults 16 minutes, bound by the Zener gate fault, which reruns the openloop bench at the four corners in turn.
+`.ci/run` builds everything from source, the netlists and the drawn cells' GDS (side by side, with `make -j`), runs `make test`, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log whole, and prints `signoff/pending`. On a clean clone at commit 6da39a1 with an empty HOME and nothing else running on 8 cores, `.ci/run` took 31.7 minutes and 171.5 CPU-minutes (user 170.4 and system 1.1, as `time` prints them), against the aims of 30 minutes and 120 CPU-minutes, so `ci_time` stays in `signoff/pending`. `signoff run signoff/core.toml` took about 4.5 minutes beside the other configuration. The benches of `signoff/senseamp.toml` took 17.2 minutes, bound by the openloop bench (8.3 minutes at tt, about 100 operating points each reached by gmin stepping), and its planted faults 13.6 minutes, bound by the slow-settling fault, which reruns the sequence bench at four corners with eight times the Miller capacitance. The offset bench's 34 runs (30 mismatch samples at tt and the four corners) take about a quarter of the CPU time.
+
+`make layout-stress` builds every drawn cell ten times at once, each in a folder of its own, and fails unless every build writes its GDS and every round of a cell matches the first in size.
 
 ## Tools
 
@@ -176,25 +182,25 @@ The network bench (`benches/network.sp`) drives the extracted network alone as c
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. Control lines are driven through sg13g2_buf_1 on VDDD, REF through 10 ohm (parameter `ref`, 1.2 V unless a crossing run sets it), the shunt as 0.1 ohm from its common-mode source, and OUT carries 10 pF. Wall time is for one corner at tt (one sample for offset) with the extracted core, one thread each, in the CI run that made the results above, with eight runs sharing the machine.
+Each bench is a plain ngspice deck in `benches/`. Control lines are driven through sg13g2_buf_1 on VDDD, REF through 10 ohm (parameter `ref`, 1.2 V unless a crossing run sets it), the shunt as 0.1 ohm from its common-mode source, and OUT carries 10 pF. Wall time is for one corner at tt (one sample for offset) with the extracted amplifier, one thread each, in the CI run that made the results above, where the two configurations' runs shared the eight cores.
 
 | bench | what it runs | figures | time |
 |---|---|---|---|
-| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum; each point's operating point is written beside its response and held to its label | gain_min_db, gbw_min_mhz, gbw_ratio | {openloop} |
-| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | {stability} |
-| headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror, class-AB control and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, control_mv, iq_min_ua, iq_max_ua | {headroom} |
-| offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | {offset} a sample |
-| startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current, the currents read from sense copies | settle_us, settle_after_ramp_us, leak_pct | {startup} |
-| supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | {supply} |
-| noise | csa_top, an operating point whose shifter outputs must sit within 100 mV of their rails, then .noise at 10 kHz referred to the shunt, with the network's and the gates' shares read from the noise plot by `csa.post.noise` | input_nv | {noise} |
-| function | csa_top, the sense range's two ends (−(REF − 0.1 V)/10 with the shunt at 0 V, (VDD − 0.1 V − REF)/10 with INP at VDD) and eight shunt common modes from 0 V to VDD, two sense voltages each; the p pair's headroom at the low end from sense copies | gain_error_pct, pair_low_mv | {function} |
-| tgate | one shunt gate swept from 0 V to VDD at 10 µA | ron_ohm | {tgate} |
-| failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4; a switch conducts above 1 µA through sense copies with the whole supply across them | gain_error_pct, gates_on, lines_stuck | {failsafe} |
-| abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together; the shunt and tie gates judged by the current of their sense copies | overlap_ns, gap_ns | {abort} |
-| sequence | csa_top run through one test by csa_sequencer compiled by Icarus inside ngspice through d_cosim, the tester clock at 1 MHz from 50 Ω, paused for 40 µs before each strobe's end so that the tap settles to its DC value, OUT at the top rail when TM rises | strobes, taps, node_error_mv, reading_error_mv, flatness_mv | {sequence} |
-| logic | command: the sequencer's self-checking bench against a reference model of the test-mode table, and its reset test, in Icarus | failures | {logic} |
-| flow | command: the kit's stock OpenROAD flow on the sequencer at 20 ns, slow and fast corners, 5 % derate, then the flow's KLayout deck | setup_slack_ns, hold_slack_ns, violations | {flow} |
-| model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | {model} |
+| openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum; each point's operating point is written beside its response and held to its label | gain_min_db, gbw_min_mhz, gbw_ratio | 499 s |
+| stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | 50 s |
+| headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror, class-AB control and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, control_mv, iq_min_ua, iq_max_ua | 34 s |
+| offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 132 s a sample |
+| startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current, the currents read from sense copies | settle_us, settle_after_ramp_us, leak_pct | 38 s |
+| supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | 35 s |
+| noise | csa_top, an operating point whose shifter outputs must sit within 100 mV of their rails, then .noise at 10 kHz referred to the shunt, with the network's and the gates' shares read from the noise plot by `csa.post.noise` | input_nv | 18 s |
+| function | csa_top, the sense range's two ends (−(REF − 0.1 V)/10 with the shunt at 0 V, (VDD − 0.1 V − REF)/10 with INP at VDD) and eight shunt common modes from 0 V to VDD, two sense voltages each; the p pair's headroom at the low end from sense copies | gain_error_pct, pair_low_mv | 66 s |
+| tgate | one shunt gate swept from 0 V to VDD at 10 µA | ron_ohm | under 1 s |
+| failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4; a switch conducts above 1 µA through sense copies with the whole supply across them | gain_error_pct, gates_on, lines_stuck | 59 s |
+| abort | csa_top, every control line falls during tap 4's strobe, then all rise and fall together; the shunt and tie gates judged by the current of their sense copies | overlap_ns, gap_ns | 81 s |
+| sequence | csa_top run through one test by csa_sequencer compiled by Icarus inside ngspice through d_cosim, the tester clock at 1 MHz from 50 Ω, paused for 40 µs before each strobe's end so that the tap settles to its DC value, OUT at the top rail when TM rises | strobes, taps, node_error_mv, reading_error_mv, flatness_mv | 186 s |
+| logic | command: the sequencer's self-checking bench against a reference model of the test-mode table, and its reset test, in Icarus | failures | under 1 s |
+| flow | command: the kit's stock OpenROAD flow on the sequencer at 20 ns, slow and fast corners, 5 % derate, then the flow's KLayout deck | setup_slack_ns, hold_slack_ns, violations | 56 s |
+| model | command: block runs of csa_gm into the summing stage, csa_opamp and the network, the Python model, and the transistors' open loop at the same common modes | gbw_error_pct, gbw_ratio | 114 s |
 
 The sequence bench leaves the sequencer's input pin buffer out of the clock path and sets ngspice's `xtrtol` to 7, the time-step tolerance of every other bench, which ngspice otherwise drops to 1 for the whole circuit once any XSPICE device is present. At tt this took the bench from 7.7 to 2.5 minutes, and moved its figures by at most 2.5 nV (`signoff sim signoff/senseamp.toml sequence --corner tt` before and after; rail_mv, node_error_mv and the other readings agree to five digits). The abort, supply, failsafe, offset, startup and sequence benches take larger maximum time steps than before, at most 20 ns to 250 ns, where the edges set the step anyway. At tt their figures moved by at most 0.0002 % of gain error (failsafe) and 3 ns of settling (startup), and the offset samples agree to seven digits. The offset bench also takes a truncation-error factor (`trtol`) of 20 against the default 7, which drops a quarter of its steps at the control edges, where nothing is read, and moves its readings at tt by at most 0.2 nV.
 
@@ -206,13 +212,13 @@ The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_st
 
 `make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) at tt and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt and at ss_cold, where the GBW ratio has its least margin, all on the schematic, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. Its last run, at commit 097db62 with the five drawn cells' schematics, gives an offset sigma of 0.72, 0.66, 0.66 and 0.83 mV at the four taps, GBW ratios from 1.231 to 1.282 over the tt samples and from 1.232 to 1.270 over the ss_cold samples (1.252 at nominal on the schematic, 1.265 on the extracted amplifier), with no sample outside its rows.
 
-`make plots` draws the datasheet's figures into `doc/plots` with `csa/plots.py`. It runs the openloop, stability, function and startup benches and `benches/noise_spectrum.sp` (the noise bench's circuit, .noise from 10 Hz to 1 MHz, added by `benches/plots.toml`) afresh at tt, ss_cold, ss_hot and ff_hot on the netlists of `signoff/senseamp.toml`, and reads the offset samples that `make mismatch` left, without rerunning them; it stops if they are missing. The figures are GBW against common mode with 1.30 times the lowest GBW of each corner, the phase margins at the three common modes, the follower's loop gain at tt, the gain error against the shunt's common mode, the offset at each tap, the input-referred noise spectrum and the start-up waveforms, each with its limits from the rows and a title naming the netlists that were simulated. The layout figures come from `make layout-png`, which `make plots` runs first.
+`make plots` draws the datasheet's figures into `doc/plots` with `csa/plots.py`. It runs the openloop, stability, function and startup benches and `benches/noise_spectrum.sp` (the noise bench's circuit, .noise from 10 Hz to 1 MHz, added by `benches/plots.toml`) afresh at tt, ss_cold, ss_hot and ff_hot on the netlists of `signoff/senseamp.toml`, and reads the offset samples that `make mismatch` left, without rerunning them; it stops if they are missing. The figures are GBW against common mode with 1.30 times the lowest GBW of each corner, the phase margins at the three common modes, the follower's loop gain at tt, the gain error against the shunt's common mode, the offset at each tap, the input-referred noise spectrum and the start-up waveforms, each with its limits from the rows and a title naming the netlists that were simulated. The layout figures come from `make layout-png`, which `make plots` runs first. The figures in `doc/plots` were last drawn when csa_gm and csa_summing alone were drawn, and have not been redrawn since csa_bias, csa_output and csa_network were.
 
 ## Model
 
 `csa/model.py` carries what CI cannot simulate in full. It reads like its equations: GBW(Vcm) is the crossing of gm_total(Vcm), split into the p and n pairs' shares through the summing stage, over the Miller integrator 1/(2π·f·Cc) with the output pole and the fold poles; the gain error comes from A_OL(Vcm), the network's ratio and its feedback factor with the gates; the offset against common mode is Vos(Vcm) = (gm_p·Vos_p + gm_n·Vos_n)/(gm_p + gm_n) plus the summing stage's share; the input noise adds the follower's and the network's .noise in power. Every parameter comes from block runs at the same corner, made by the model bench (`benches/model.py`) through signoff's header and netlists: a DC gm sweep of csa_gm into the summing stage in 5 mV steps, csa_opamp's transfer runs for Cc and the poles, a sweep of the network with its gates and the blocks' noise. The bench then runs the transistors' open loop at 0.1 V, every 0.2 V and VDD − 0.1 V of amplifier common mode and prints the model's largest GBW error there (row model_gbw) and the model's own GBW ratio (row model_gbw_ratio, which the Zener gate fault moves too).
 
-`make records` uses the model for the records too long for CI, written as generated tables in `doc/records/`: the offset reading against the shunt's common mode in 10 mV steps (nominal on the extracted core, sigma over RECORD_SAMPLES mismatch samples of the schematic), the gain error over the full shunt range and the input noise spectrum from 10 Hz to 1 MHz, each at the four corners.
+`make records` uses the model for the records too long for CI, written as generated tables in `doc/records/`: the offset reading against the shunt's common mode in 10 mV steps (nominal on the extracted core, sigma over RECORD_SAMPLES mismatch samples of the schematic), the gain error over the full shunt range and the input noise spectrum from 10 Hz to 1 MHz, each at the four corners. Its tables were last written when csa_gm and csa_summing alone were drawn, and have not been rewritten since.
 
 ## Documents
 
