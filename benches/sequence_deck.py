@@ -2,6 +2,8 @@
 d_cosim, the tester's clock paused in each strobe's last cycle so that the tap settles to its DC value."""
 import sys
 
+from function_deck import pwl
+
 PERIOD_US = 1.0
 FIRST_EDGE_US = 0.5
 EDGE_NS = 5
@@ -30,18 +32,6 @@ def clock_points():
         high = rise + PERIOD_US / 2 - EDGE_NS * 1e-3
         points += [(rise, "0"), (rise + EDGE_NS * 1e-3, "{vddd}"), (high, "{vddd}"), (high + EDGE_NS * 1e-3, "0")]
     return points
-
-
-def pwl(points, width=90):
-    lines, line = [], "pwl("
-    for time, value in points:
-        piece = f"{time:.6g}u {value} "
-        if len(line) + len(piece) > width:
-            lines.append(line.rstrip())
-            line = "+ "
-        line += piece
-    lines.append(line.rstrip() + ")")
-    return "\n".join(lines)
 
 
 def stop_us():
