@@ -109,10 +109,10 @@ Two commands, from a clone on a machine with the tools below:
 | ngspice 45 | every bench, with the kit's OSDI models, and d_cosim for the sequence bench |
 | Icarus Verilog 13 | the sequencer's self-checking bench (`make logic`) and its run inside ngspice through d_cosim |
 | OpenROAD flow scripts | the kit's stock flow for the sequencer (`flow/run.sh`, `make flow`), with Yosys and OpenROAD, under `$FLOW_HOME` |
-| KLayout 0.30 | draws csa_gm, csa_summing and csa_output from the kit's PCells (`make layout`) and renders their figures (`make layout-png`) |
+| KLayout 0.30 | draws csa_bias, csa_gm, csa_summing, csa_output and csa_network from the kit's PCells (`make layout`), each run in a temp folder of its own, and renders their figures (`make layout-png`) |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (sg13_hv MOS, rppd, cap_cmim, sg13g2_stdcell) |
-| Python 3.11 | numpy, scipy, pytest, matplotlib (for `csa/plots.py`) and the klayout module (for `layout/kit_rules.py`) from PyPI, pinned in `requirements.txt` |
+| Python 3.11 | numpy, scipy, pytest, matplotlib (for `csa/plots.py`), the klayout module (for `layout/kit_rules.py`) and docutils (for the datasheet's render test) from PyPI, pinned in `requirements.txt` |
 
 ## Cells
 
