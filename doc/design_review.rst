@@ -182,7 +182,7 @@ The signed-off design, with csa_gm and csa_summing drawn, was read in full (leaf
      - The GBW ratio's margin at ss_cold is 1.263 against 1.30 at nominal, while mismatch ran at tt only (at most 1.281 of 20). ``doc/gmsweep.txt`` predated the summing stage's rework.
      - moderate
      - ``make mismatch`` runs 20 open-loop samples at ss_cold beside those at tt. ``make gm-sweep`` was rerun on the current netlists.
-     - Run. ``make gm-sweep`` on the schematic: nominal gm ratio 1.218 (ss_cold) to 1.240 (tt), at most 1.297 with the n tail 5 % wide (tt) (``doc/gmsweep.txt``). ``make mismatch``: see ``doc/mismatch.txt``.
+     - Run. ``make gm-sweep`` on the schematic: nominal gm ratio 1.218 (ss_cold) to 1.240 (tt), at most 1.297 with the n tail 5 % wide (tt) (``doc/gmsweep.txt``). ``make mismatch`` on the schematic at 097db62: GBW ratio 1.232 to 1.270 over 20 samples at ss_cold (1.252 nominal) and 1.231 to 1.282 over 20 at tt, no sample outside its rows (``doc/mismatch.txt``).
    * - 6
      - failsafe and abort counted a gate as off below 0.5 V of drive. An hv NMOS at ff 125 °C has a threshold near 0.45 V, so a wide tie gate could pass tens of µA while counted off. The noise bench's operating point with seven shifter latches was checked only by its gain.
      - minor
