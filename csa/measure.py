@@ -351,12 +351,6 @@ def settling(time, values, start, final, band=0.01):
 
 # conduction intervals
 
-def conduction_margin(supply, gate, gate_bar, drive):
-    """Positive while either half of a transmission gate conducts: its n gate above drive,
-    or its p gate more than drive below the supply."""
-    return np.maximum(gate - drive, supply - drive - gate_bar)
-
-
 def positive_intervals(time, margin, start):
     """Intervals after start where margin > 0, each edge interpolated between samples."""
     time, margin = _curve(time, margin)
