@@ -23,7 +23,11 @@ def read_function(folder):
 
 def common_mode_gains(folder):
     """Gain and gain error at each shunt common mode of the run's function.raw."""
-    path, plot = read_function(folder)
+    return plot_gains(*read_function(folder))
+
+
+def plot_gains(path, plot):
+    """Gain and gain error at each shunt common mode of a function plot read from path."""
     time = plot.real_vector("time")
     pins = {name: report.along(plot, name) for name in ("out", "ref", "inp", "inn", "cm_src", "diff_src")}
 
@@ -37,10 +41,9 @@ def common_mode_gains(folder):
     return results
 
 
-def low_end_pair_margin(folder):
+def low_end_pair_margin(path, plot):
     """Smallest VSD over saturation voltage of the p pair, in mV, on the plateau of the lowest common mode
     and the most negative sense voltage, where the amplifier's inputs sit closest to ground."""
-    path, plot = read_function(folder)
     time = plot.real_vector("time")
     sources = [report.along(plot, name) for name in ("cm_src", "diff_src")]
     try:
@@ -57,13 +60,14 @@ def low_end_pair_margin(folder):
 
 
 def function(folder):
-    results = common_mode_gains(folder)
+    path, plot = read_function(folder)
+    results = plot_gains(path, plot)
     worst_common_mode, worst_error = measure.worst_entry({result.common_mode: result.error_pct for result in results})
     return [
         ("gain_error_pct", abs(worst_error)),
         ("gain_error_worst_pct", worst_error),
         ("vcm_worst", worst_common_mode),
-        ("pair_low_mv", low_end_pair_margin(folder)),
+        ("pair_low_mv", low_end_pair_margin(path, plot)),
     ]
 
 
