@@ -97,7 +97,7 @@ Two commands, from a clone on a machine with the tools below:
     make typical     # builds the netlists and the layout, and runs every bench at tt, printing its figures
     make test        # installs the Python packages and runs the measurement tests
 
-`.ci/run` builds everything from source, the netlists and the drawn cells' GDS (side by side, with `make -j`), runs `make test`, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log whole, and prints `signoff/pending`. On a clean clone at commit 6da39a1 with an empty HOME and nothing else running on 8 cores, `.ci/run` took 31.7 minutes and 171.5 CPU-minutes (user 170.4 and system 1.1, as `time` prints them), against the aims of 30 minutes and 120 CPU-minutes, so `ci_time` stays in `signoff/pending`. A second clean-clone run, at commit e0a9d42, took 30.2 minutes and 168.4 CPU-minutes with the same verdicts. `signoff run signoff/core.toml` took about 4.5 minutes beside the other configuration. The benches of `signoff/senseamp.toml` took 17.2 minutes, bound by the openloop bench (8.3 minutes at tt, about 100 operating points each reached by gmin stepping), and its planted faults 13.6 minutes, bound by the slow-settling fault, which reruns the sequence bench at four corners with eight times the Miller capacitance. The offset bench's 34 runs (30 mismatch samples at tt and the four corners) take about a quarter of the CPU time.
+`.ci/run` builds everything from source, the netlists and the drawn cells' GDS (side by side, with `make -j`), runs `make test`, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log whole, and prints `signoff/pending`. On a clean clone at commit 6da39a1 with an empty HOME and nothing else running on 8 cores, `.ci/run` took 31.7 minutes and 171.5 CPU-minutes (user 170.4 and system 1.1, as `time` prints them), against the aims of 30 minutes and 120 CPU-minutes, so `ci_time` stays in `signoff/pending`. Two more clean-clone runs, at commits e0a9d42 and 4446912, took 30.2 and 29.0 minutes and 168.4 and 154.3 CPU-minutes with the same verdicts, so the wall time sits about at its aim from run to run and the CPU time stays well over it. `signoff run signoff/core.toml` took about 4.5 minutes beside the other configuration. The benches of `signoff/senseamp.toml` took 17.2 minutes, bound by the openloop bench (8.3 minutes at tt, about 100 operating points each reached by gmin stepping), and its planted faults 13.6 minutes, bound by the slow-settling fault, which reruns the sequence bench at four corners with eight times the Miller capacitance. The offset bench's 34 runs (30 mismatch samples at tt and the four corners) take about a quarter of the CPU time.
 
 `make layout-stress` builds every drawn cell ten times at once, each in a folder of its own, and fails unless every build writes its GDS and every round of a cell matches the first in size.
 
