@@ -1,9 +1,6 @@
 stability: follower loop gain by voltage injection at three common modes
 .include $ROOT/spice/csa_opamp.spice
 
-* the bias, never drawn, for a configuration that lists only the drawn core
-.include $ROOT/build/netlist/csa_bias.spice
-
 vdd vdd 0 {vdd}
 xbias vbp vbn vcp vcn vdd 0 csa_bias
 xamp inp x out vbp vbn vcp vcn vdd 0 csa_opamp

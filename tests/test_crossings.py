@@ -1,6 +1,7 @@
 import json
 import pathlib
 import shutil
+import subprocess
 
 import pytest
 
@@ -8,7 +9,8 @@ from csa import rows
 from csa.measure import MeasurementError
 from csa.post import crossings
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases" / "crossings"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "crossings"
 
 
 def copy_case(tmp_path):
@@ -147,8 +149,11 @@ def test_extracted_cells_are_named(tmp_path):
 
 
 def test_runner_plans_every_bench_at_every_crossing():
+    # the runner reads the netlists that the decks include, which a fresh clone has not built yet
+    built = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert built.returncode == 0, built.stdout + built.stderr
     import sys
-    sys.path.insert(0, str(CASES.parent.parent.parent / "benches"))
+    sys.path.insert(0, str(ROOT / "benches"))
     try:
         import crossings as runner
     finally:
