@@ -4,147 +4,23 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import VIA_PAD, Canvas  # noqa: E402
+from draw import TIE_GAP, TRACK_PITCH, VIA_PAD, Canvas, Channel  # noqa: E402
 
 canvas = Canvas("csa_bias")
 
-GAP = 0.6
-TRACK = 0.6
-PITCH = 0.9
-TIE = 1.0
-TIE_GAP = 0.8
-SPINE = 0.4
-POWER_SPINE = 1.2
 WELL_GAP = 3.0
 
 # Metal3 spines in one channel on the left, nearest first; every net is labelled, so that benches
 # can probe the inner nets of the extracted cell by their schematic names
 CHANNEL = ["VSS", "VDD", "VBP", "NA", "RS", "VBN", "VCN", "VCP", "Q", "S", "SP", "SU"]
-spines = {}
-x = -2.0
-for net in CHANNEL:
-    spine_width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
-    spines[net] = x - spine_width / 2
-    x -= spine_width + 0.3
-reached = {}
-
-
-class Unit:
-    """One PCell of a row: its strips' nets from the left, and its gate's net (None for a dummy)."""
-
-    def __init__(self, cell, strips, gate):
-        self.cell = cell
-        self.strips = strips
-        self.gate = gate
-
-
-def mos(kind, finger, length, fingers, drain, gate, source):
-    cell = canvas.variant(kind, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
-    return Unit(cell, [source if i % 2 == 0 else drain for i in range(fingers + 1)], gate)
-
-
-def dummy(kind, finger, length, rail=None):
-    rail = rail or ("VDD" if kind == "pmosHV" else "VSS")
-    return Unit(canvas.variant(kind, w=f"{2 * finger:g}u", l=f"{length:g}u", ng=2), [rail] * 3, None)
-
-
-def to_spine(net, y, x):
-    """Metal2 from x to the net's spine at height y."""
-    spine = spines[net]
-    canvas.track(y, spine - VIA_PAD / 2, x + VIA_PAD / 2, TRACK)
-    canvas.via2(spine, y)
-    reached.setdefault(net, []).append(y)
-
-
-def strip_tracks(units):
-    return list(dict.fromkeys(net for unit in units for net in unit.strips))
-
-
-def depth(units):
-    """Height a row needs below its Activ for strip tracks that do not fit over the shortest device."""
-    nets = strip_tracks(units)
-    height = min(unit.cell.dbbox_per_layer(canvas.layer("Activ")).height() for unit in units)
-    if len(nets) == 1 or (height - 0.6) / (len(nets) - 1) >= PITCH:
-        return 0.4
-    return 0.4 + len(nets) * PITCH
-
-
-def row(units, floor, left=0.0):
-    """Places units side by side above floor, straps their strips and gates to the spines;
-    returns the devices and the row's top edge."""
-    bottom = floor + TIE_GAP + depth(units)
-    devices = canvas.row([unit.cell for unit in units], left, bottom, GAP)
-    nets = strip_tracks(units)
-    height = min(device.activ.height() for device in devices)
-    if depth(units) > 0.4:
-        heights = {net: bottom - 0.7 - PITCH * index for index, net in enumerate(nets)}
-    elif len(nets) == 1:
-        heights = {nets[0]: bottom + height / 2}
-    else:
-        heights = {net: bottom + 0.3 + index * (height - 0.6) / (len(nets) - 1) for index, net in enumerate(nets)}
-    heights = {net: round(y, 2) for net, y in heights.items()}
-
-    # strips, run out below Activ where the tracks lie there
-    right = {}
-    for device, unit in zip(devices, units):
-        for x, net in zip(device.strips, unit.strips):
-            y = heights[net]
-            if y < bottom:
-                canvas.box("Metal1", x - 0.08, y - VIA_PAD / 2, x + 0.08, bottom)
-            canvas.via(x, y)
-            right[net] = max(right.get(net, x), x)
-    for net, x in right.items():
-        to_spine(net, heights[net], x)
-
-    # gates above the tallest device, dummies tied to their middle strip
-    top = max(device.activ.top for device in devices)
-    gates = [net for net in dict.fromkeys(unit.gate for unit in units) if net]
-    gate_heights = {net: top + 1.2 + PITCH * index for index, net in enumerate(gates)}
-    right = {}
-    for device, unit in zip(devices, units):
-        contact = canvas.gate_stub(device, "top")
-        if unit.gate is None:
-            canvas.gate_to_strip(device, contact)
-        else:
-            canvas.riser(*contact, gate_heights[unit.gate])
-            right[unit.gate] = max(right.get(unit.gate, contact[0]), contact[0])
-    for net, x in right.items():
-        to_spine(net, gate_heights[net], x)
-    return devices, max([top + 0.9] + [y + TRACK / 2 for y in gate_heights.values()])
-
-
-def tie(kind, net, floor, right):
-    """A tie strip from the left edge to right, strapped to its net's spine with a via every 5 um."""
-    bottom = floor + TIE_GAP
-    canvas.place(canvas.variant(kind, w=f"{right:.2f}u", l=f"{TIE:g}u"), 0.0, bottom)
-    y = bottom + TIE / 2
-    vias = [0.5 + 5.0 * index for index in range(int((right - 1.0) // 5.0) + 1)]
-    for x in vias:
-        canvas.via(x, y)
-    to_spine(net, y, vias[-1])
-    return bottom + TIE
-
-
-def span(units):
-    return canvas.row_width([unit.cell for unit in units], GAP)
-
-
-def block(kind, net, rows, floor):
-    """Rows each above a tie, with a last tie on top; returns the block's right edge and the last tie's top."""
-    right = max(span(units) for units in rows)
-    floor = tie(kind, net, floor, right)
-    for units in rows:
-        devices, top = row(units, floor)
-        if kind == "ntap1":
-            canvas.box("pSD", -0.18, devices[0].activ.bottom - 0.4, devices[-1].activ.right + 0.18, top)
-        floor = tie(kind, net, top, right)
-    return right, floor
+channel = Channel(canvas, CHANNEL)
+mos, dummy, to_spine, block = channel.mos, channel.dummy, channel.to_spine, channel.block
 
 
 def well(kind, net, rows, floor):
     """A block of PMOS rows in an NWell of its own, tied to net; returns its right edge and top."""
     well_bottom = floor + WELL_GAP
-    right, top = block(kind, net, rows, well_bottom + 1.0 - TIE_GAP)
+    _, right, top = block(kind, rows, well_bottom + 1.0 - TIE_GAP, net)
     canvas.box("NWell", -1.0, well_bottom, right + 1.0, top + 1.0)
     return right, top + 1.0
 
@@ -164,7 +40,7 @@ foot = 2.6
 body_bottom = foot + HEAD
 head_top = body_bottom + max(length for _, length in resistors) + HEAD
 foot_tracks = {"VSS": foot - 1.4, "S": foot - 2.3}
-head_tracks = {net: head_top + 1.4 + PITCH * index for index, net in enumerate(("VSS", "RS", "Q", "VDD", "SP"))}
+head_tracks = {net: head_top + 1.4 + TRACK_PITCH * index for index, net in enumerate(("VSS", "RS", "Q", "VDD", "SP"))}
 ends = []
 for index, (name, length) in enumerate(resistors):
     left = index * RESISTOR_PITCH
@@ -231,7 +107,7 @@ core_dummy = dummy("nmosHV", 10, 2)
 CORE = ["BBABBBBABB", "BBBBAABBBB", "ABBBBBBBBA", "BBBBAABBBB", "BBABBBBABB"]
 core = [[core_dummy] + [core_a if unit == "A" else core_b for unit in pattern] + [core_dummy] for pattern in CORE]
 
-n_right, n_top = block("ptap1", "VSS", [n_bias] + core, transistors_bottom)
+_, n_right, n_top = block("ptap1", [n_bias] + core, transistors_bottom)
 
 # mirror MP1 (A) and MP2 (B) in an ABBA centre, the VBN source MP3 (C) around it; the VCN source MP4 (F)
 # and the p-pair replica's source MP4B (E) mirrored about the next row's centre
@@ -257,7 +133,7 @@ q_right, q_top = well("ntap1", "Q", [replica], p_top)
 startup_bottom = q_top + 6.0
 startup_n = [mos("nmosHV", 4, 4, 2, "SU", "VBN", "VSS"),     # MNS
              mos("nmosHV", 2, 2, 1, "VBP", "SU", "VSS")]     # MNI
-s_right, s_top = block("ptap1", "VSS", [startup_n], startup_bottom)
+_, s_right, s_top = block("ptap1", [startup_n], startup_bottom)
 pull_up = [mos("pmosHV", 0.3, 60, 1, "SU", "VSS", "VDD")]    # MPS
 u_right, cell_top = well("ntap1", "VDD", [pull_up], s_top)
 
@@ -266,11 +142,8 @@ right = max(n_right, p_right, q_right, s_right, u_right)
 canvas.box("ThickGateOx", -1.0, transistors_bottom, right + 2.0, cell_top + 1.0)
 
 # spines and labels
-for net, heights in reached.items():
-    spine_width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
-    canvas.box("Metal3", spines[net] - spine_width / 2, min(heights) - 0.2,
-               spines[net] + spine_width / 2, max(heights) + 0.2)
+channel.draw_spines()
 for net in CHANNEL:
-    canvas.label("Metal2", net, spines[net], min(reached[net]))
+    canvas.label("Metal2", net, channel.spines[net], min(channel.reached[net]))
 
 canvas.write(output)

@@ -4,150 +4,21 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import VIA_PAD, Canvas  # noqa: E402
+from draw import TIE_GAP, TRACK, VIA_PAD, Canvas, Channel  # noqa: E402
 
 canvas = Canvas("csa_summing")
-
-GAP = 0.6
-TRACK = 0.6
-PITCH = 0.9
-TIE = 1.0
-TIE_GAP = 0.8
-SPINE = 0.4
-POWER_SPINE = 1.2
 
 # Metal3 spines in one channel on the left, nearest first, ports named as in the schematic
 CHANNEL = ["VSS", "VDD", "VBN", "VBP", "VCN", "VCP", "NP", "NM", "PP", "PM", "GP", "GN",
            "VBS", "FM", "FP", "X1", "Y1", "SM1", "SM2", "VABP", "VABN", "VAFN", "AP2", "AN2", "AF2", "AF3",
            "VABNC", "AC2", "AC3", "XA", "XF"]
 PORTS = ["NP", "NM", "PP", "PM", "VBP", "VBN", "VCP", "VCN", "GP", "GN", "VDD", "VSS"]
-spines = {}
-x = -2.0
-for net in CHANNEL:
-    spine_width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
-    spines[net] = x - spine_width / 2
-    x -= spine_width + 0.3
-reached = {}
-
-
-class Unit:
-    """One PCell of a row: its strips' nets from the left, and its gate's net (None for a dummy)."""
-
-    def __init__(self, cell, strips, gate):
-        self.cell = cell
-        self.strips = strips
-        self.gate = gate
-
-
-def mos(kind, finger, length, fingers, drain, gate, source):
-    cell = canvas.variant(kind, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
-    return Unit(cell, [source if i % 2 == 0 else drain for i in range(fingers + 1)], gate)
-
-
-def dummy(kind, finger, length):
-    rail = "VDD" if kind == "pmosHV" else "VSS"
-    return Unit(canvas.variant(kind, w=f"{2 * finger:g}u", l=f"{length:g}u", ng=2), [rail] * 3, None)
-
-
-def to_spine(net, y, x):
-    """Metal2 from x to the net's spine at height y."""
-    spine = spines[net]
-    canvas.track(y, spine - VIA_PAD / 2, x + VIA_PAD / 2, TRACK)
-    canvas.via2(spine, y)
-    reached.setdefault(net, []).append(y)
-
-
-def strip_tracks(units):
-    return list(dict.fromkeys(net for unit in units for net in unit.strips))
-
-
-def depth(units):
-    """Height a row needs below its Activ for strip tracks that do not fit over the shortest device."""
-    nets = strip_tracks(units)
-    height = min(unit.cell.dbbox_per_layer(canvas.layer("Activ")).height() for unit in units)
-    if len(nets) == 1 or (height - 0.6) / (len(nets) - 1) >= PITCH:
-        return 0.4
-    return 0.4 + len(nets) * PITCH
-
-
-def row(units, floor):
-    """Places units side by side above floor, straps their strips and gates to the spines;
-    returns the devices, the row's top edge and the heights of its strip tracks."""
-    bottom = floor + TIE_GAP + depth(units)
-    devices = canvas.row([unit.cell for unit in units], 0.0, bottom, GAP)
-    nets = strip_tracks(units)
-    height = min(device.activ.height() for device in devices)
-    if depth(units) > 0.4:
-        heights = {net: bottom - 0.7 - PITCH * index for index, net in enumerate(nets)}
-    elif len(nets) == 1:
-        heights = {nets[0]: bottom + height / 2}
-    else:
-        heights = {net: bottom + 0.3 + index * (height - 0.6) / (len(nets) - 1) for index, net in enumerate(nets)}
-    heights = {net: round(y, 2) for net, y in heights.items()}
-
-    # strips, run out below Activ where the tracks lie there
-    right = {}
-    for device, unit in zip(devices, units):
-        for x, net in zip(device.strips, unit.strips):
-            y = heights[net]
-            if y < bottom:
-                canvas.box("Metal1", x - 0.08, y - VIA_PAD / 2, x + 0.08, bottom)
-            canvas.via(x, y)
-            right[net] = max(right.get(net, x), x)
-    for net, x in right.items():
-        to_spine(net, heights[net], x)
-
-    # gates above the tallest device, dummies tied to their middle strip
-    top = max(device.activ.top for device in devices)
-    gates = [net for net in dict.fromkeys(unit.gate for unit in units) if net]
-    gate_heights = {net: top + 1.2 + PITCH * index for index, net in enumerate(gates)}
-    right = {}
-    for device, unit in zip(devices, units):
-        contact = canvas.gate_stub(device, "top")
-        if unit.gate is None:
-            canvas.gate_to_strip(device, contact)
-        else:
-            canvas.riser(*contact, gate_heights[unit.gate])
-            right[unit.gate] = max(right.get(unit.gate, contact[0]), contact[0])
-    for net, x in right.items():
-        to_spine(net, gate_heights[net], x)
-    return devices, max([top + 0.9] + [y + TRACK / 2 for y in gate_heights.values()]), heights
-
-
-def tie(kind, floor, right):
-    """A tie strip from the left edge to right, strapped to its rail's spine with a via every 5 um."""
-    net = "VDD" if kind == "ntap1" else "VSS"
-    bottom = floor + TIE_GAP
-    canvas.place(canvas.variant(kind, w=f"{right:.2f}u", l=f"{TIE:g}u"), 0.0, bottom)
-    y = bottom + TIE / 2
-    vias = [0.5 + 5.0 * index for index in range(int((right - 1.0) // 5.0) + 1)]
-    for x in vias:
-        canvas.via(x, y)
-    to_spine(net, y, vias[-1])
-    return bottom + TIE
-
-
-def span(units):
-    return canvas.row_width([unit.cell for unit in units], GAP)
+channel = Channel(canvas, CHANNEL)
+mos, dummy, block = channel.mos, channel.dummy, channel.block
 
 
 def pair_row(pattern, a, b, ends):
     return [ends] + [a if unit == "A" else b for unit in pattern] + [ends]
-
-
-def block(kind, rows, floor):
-    """Rows each above a tie, with a last tie on top; returns the rows' devices and track heights,
-    the block's right edge and the last tie's top."""
-    right = max(span(units) for units in rows)
-    floor = tie(kind, floor, right)
-    placed = []
-    for units in rows:
-        devices, top, heights = row(units, floor)
-        placed.append((devices, heights))
-        if kind == "ntap1":
-            canvas.box("pSD", -0.18, devices[0].activ.bottom - 0.4, devices[-1].activ.right + 0.18, top)
-        floor = tie(kind, top, right)
-    return placed, right, floor
 
 
 # n bias stacks, their dummies the size of their neighbours
@@ -262,12 +133,8 @@ canvas.box("ThickGateOx", -1.0, -1.0, n_right + 1.0, well_bottom - 1.0)
 canvas.box("ThickGateOx", -2.0, well_bottom - 1.0, p_right + 2.0, p_top + 2.0)
 
 # spines and ports
-for net, heights in reached.items():
-    spine_width = POWER_SPINE if net in ("VDD", "VSS") else SPINE
-    # at least 0.4 um long, for the area rule where a net meets its spine once
-    canvas.box("Metal3", spines[net] - spine_width / 2, min(heights) - 0.2,
-               spines[net] + spine_width / 2, max(heights) + 0.2)
+channel.draw_spines()
 for net in PORTS:
-    canvas.label("Metal2", net, spines[net], reached[net][0])
+    canvas.label("Metal2", net, channel.spines[net], channel.reached[net][0])
 
 canvas.write(output)

@@ -174,3 +174,154 @@ def via_column(canvas, x, bottom, top):
     canvas.box("Metal1", x - VIA_PAD / 2, bottom, x + VIA_PAD / 2, top)
     for index in range(count):
         canvas.via(x, bottom + VIA_PAD / 2 + VIA_PITCH * index)
+
+
+# rows of units strapped on Metal2 to Metal3 spines in a channel on the cell's left
+UNIT_GAP = 0.6
+TRACK = 0.6
+TRACK_PITCH = 0.9
+TIE = 1.0
+TIE_GAP = 0.8
+SPINE = 0.4
+POWER_SPINE = 1.2
+
+
+class Unit:
+    """One PCell of a row: its strips' nets from the left, and its gate's net (None for a dummy)."""
+
+    def __init__(self, cell, strips, gate):
+        self.cell = cell
+        self.strips = strips
+        self.gate = gate
+
+
+def rail_of(kind):
+    return "VDD" if kind in ("pmosHV", "ntap1") else "VSS"
+
+
+class Channel:
+    """Metal3 spines left of x = 0, one a net in the order given, nearest first, and the rows of units
+    whose strips and gates are strapped to them. reached keeps the heights at which each spine is met."""
+
+    def __init__(self, canvas, nets):
+        self.canvas = canvas
+        self.spines = {}
+        self.reached = {}
+        x = -2.0
+        for net in nets:
+            width = self.spine_width(net)
+            self.spines[net] = x - width / 2
+            x -= width + 0.3
+
+    @staticmethod
+    def spine_width(net):
+        return POWER_SPINE if net in ("VDD", "VSS") else SPINE
+
+    def mos(self, kind, finger, length, fingers, drain, gate, source):
+        cell = self.canvas.variant(kind, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=fingers)
+        return Unit(cell, [source if i % 2 == 0 else drain for i in range(fingers + 1)], gate)
+
+    def dummy(self, kind, finger, length, rail=None):
+        rail = rail or rail_of(kind)
+        return Unit(self.canvas.variant(kind, w=f"{2 * finger:g}u", l=f"{length:g}u", ng=2), [rail] * 3, None)
+
+    def to_spine(self, net, y, x):
+        """Metal2 from x to the net's spine at height y."""
+        spine = self.spines[net]
+        self.canvas.track(y, spine - VIA_PAD / 2, x + VIA_PAD / 2, TRACK)
+        self.canvas.via2(spine, y)
+        self.reached.setdefault(net, []).append(y)
+
+    @staticmethod
+    def strip_tracks(units):
+        return list(dict.fromkeys(net for unit in units for net in unit.strips))
+
+    def depth(self, units):
+        """Height a row needs below its Activ for strip tracks that do not fit over the shortest device."""
+        nets = self.strip_tracks(units)
+        height = min(unit.cell.dbbox_per_layer(self.canvas.layer("Activ")).height() for unit in units)
+        if len(nets) == 1 or (height - 0.6) / (len(nets) - 1) >= TRACK_PITCH:
+            return 0.4
+        return 0.4 + len(nets) * TRACK_PITCH
+
+    def row(self, units, floor):
+        """Places units side by side above floor, straps their strips and gates to the spines;
+        returns the devices, the row's top edge and the heights of its strip tracks."""
+        canvas = self.canvas
+        bottom = floor + TIE_GAP + self.depth(units)
+        devices = canvas.row([unit.cell for unit in units], 0.0, bottom, UNIT_GAP)
+        nets = self.strip_tracks(units)
+        height = min(device.activ.height() for device in devices)
+        if self.depth(units) > 0.4:
+            heights = {net: bottom - 0.7 - TRACK_PITCH * index for index, net in enumerate(nets)}
+        elif len(nets) == 1:
+            heights = {nets[0]: bottom + height / 2}
+        else:
+            heights = {net: bottom + 0.3 + index * (height - 0.6) / (len(nets) - 1) for index, net in enumerate(nets)}
+        heights = {net: round(y, 2) for net, y in heights.items()}
+
+        # strips, run out below Activ where the tracks lie there
+        right = {}
+        for device, unit in zip(devices, units):
+            for x, net in zip(device.strips, unit.strips):
+                y = heights[net]
+                if y < bottom:
+                    canvas.box("Metal1", x - 0.08, y - VIA_PAD / 2, x + 0.08, bottom)
+                canvas.via(x, y)
+                right[net] = max(right.get(net, x), x)
+        for net, x in right.items():
+            self.to_spine(net, heights[net], x)
+
+        # gates above the tallest device, dummies tied to their middle strip
+        top = max(device.activ.top for device in devices)
+        gates = [net for net in dict.fromkeys(unit.gate for unit in units) if net]
+        gate_heights = {net: top + 1.2 + TRACK_PITCH * index for index, net in enumerate(gates)}
+        right = {}
+        for device, unit in zip(devices, units):
+            contact = canvas.gate_stub(device, "top")
+            if unit.gate is None:
+                canvas.gate_to_strip(device, contact)
+            else:
+                canvas.riser(*contact, gate_heights[unit.gate])
+                right[unit.gate] = max(right.get(unit.gate, contact[0]), contact[0])
+        for net, x in right.items():
+            self.to_spine(net, gate_heights[net], x)
+        return devices, max([top + 0.9] + [y + TRACK / 2 for y in gate_heights.values()]), heights
+
+    def tie(self, kind, floor, right, net=None):
+        """A tie strip from the left edge to right, strapped to its net's spine (by default its rail's)
+        with a via every 5 um; returns the strip's top."""
+        net = net or rail_of(kind)
+        bottom = floor + TIE_GAP
+        self.canvas.place(self.canvas.variant(kind, w=f"{right:.2f}u", l=f"{TIE:g}u"), 0.0, bottom)
+        y = bottom + TIE / 2
+        vias = [0.5 + 5.0 * index for index in range(int((right - 1.0) // 5.0) + 1)]
+        for x in vias:
+            self.canvas.via(x, y)
+        self.to_spine(net, y, vias[-1])
+        return bottom + TIE
+
+    def span(self, units):
+        return self.canvas.row_width([unit.cell for unit in units], UNIT_GAP)
+
+    def block(self, kind, rows, floor, net=None):
+        """Rows each above a tie, with a last tie on top; returns the rows' devices and track heights,
+        the block's right edge and the last tie's top."""
+        right = max(self.span(units) for units in rows)
+        floor = self.tie(kind, floor, right, net)
+        placed = []
+        for units in rows:
+            devices, top, heights = self.row(units, floor)
+            placed.append((devices, heights))
+            if kind == "ntap1":
+                self.canvas.box("pSD", -0.18, devices[0].activ.bottom - 0.4, devices[-1].activ.right + 0.18, top)
+            floor = self.tie(kind, top, right, net)
+        return placed, right, floor
+
+    def draw_spines(self):
+        """Each spine on Metal3 from the lowest to the highest height where it is met."""
+        for net, heights in self.reached.items():
+            width = self.spine_width(net)
+            # at least 0.4 um long, for the area rule where a net meets its spine once
+            self.canvas.box("Metal3", self.spines[net] - width / 2, min(heights) - 0.2,
+                            self.spines[net] + width / 2, max(heights) + 0.2)
