@@ -154,6 +154,8 @@ In csa_bias the beta multiplier's pair MN1 : MN2 is common-centroid over five ro
 
 In csa_output the p path lies left of a vertical axis and the n path is its mirror image on the right. MPO is a row of twelve two-finger units with 5 µm fingers between dummies in a VDD well over an ntap1 strip, and MNO a row of four such units between dummies above a ptap1 strip. Their sources run down on Metal1 to the tie strips, and every drain strip rises through six vias to one Metal2 band of 3.3 µm over both rows, which a Metal3 riser of 3 µm on the axis carries to the Miller capacitors. CCP and CCN are cap_cmim plates of 41 µm, and their bottom plates on Metal5 form one plate on OUT, whose 10 pF hides their capacitance to the substrate, so CP and CN see only the top plates. RZP and RZN lie along the axis below the capacitors, their CP and CN heads towards it, each joined by a via stack and a TopMetal1 strap to its top plate, and their far heads drop to the gate tracks of their rows. The capacitor's side is the constant MILLER at the top of the script.
 
+The extracted csa_output holds two nets that join no device, net_n29_86_9_7 and net_7_86_9_7 in the simulated netlist. They are the bodies of RZP and RZN and no stray piece of the drawing. Magic extracts the body of every rppd unit as a net of its own, apart from the two heads that the resistor joins, and gives it the body's capacitance, so each unit of csa_bias, csa_summing and csa_network has such a net too. Each body of csa_output carries 3.8 fF to the substrate and at most 0.15 fF to its gate track, to OUT and to the CP or CN head beside it. Left off the resistor, that capacitance would act with the body's 5.7 kΩ near 7 GHz, over three decades above the loop's unity gain of 3.4 to 3.9 MHz (stability bench at tt, extracted core), and the coupling from one head to a neighbour through a floating body is under 0.01 fF. In a deck without a shunt option, such as the headroom bench, ngspice finds these capacitor-only nets singular in the operating point and settles them by gmin stepping.
+
 In csa_network the 44 rppd units of both arms stand in two rows of 22 at a 3 µm pitch, with a dummy tied to VSS at either end of each row and a ptap1 strip beyond it. The p arm takes the even places of the lower row and the odd places of the upper row, and the n arm the others, so both arms are centred on the array and the n arm is the p arm mirrored about the centre line. The four R1 units hold the middle of the array. Units are joined head to head by Metal1 risers and Metal2 tracks in the channels above and below each row, and each arm takes the track nearer the heads on the left of its own centre and the farther one on its right, so the two arms' wiring is mirrored node for node. Only the two links that step over R1 differ, where the arms share the near and far tracks out. The always-on gates sit above the centre, NMOS beside a central ptap1 strip and PMOS outside them in wells of their own with ntap1 strips, and the supply rails run across the top.
 
 | cell | area | wiring capacitance | figure |
