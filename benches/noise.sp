@@ -8,7 +8,8 @@ vddd vddd 0 {vddd}
 .include $ROOT/benches/normal_mode.inc
 .include $ROOT/benches/reference.inc
 
-* shunt at mid-range, the sense voltage behind the 0.1 ohm shunt
+* shunt common mode set in turn to 0 V, VDD/2 and VDD, the ends and middle of the specification's range;
+* the sense voltage behind the 0.1 ohm shunt
 vcm inn 0 {vdd/2}
 vshunt sense inn dc 0 ac 1
 rshunt sense inp 0.1
@@ -20,43 +21,57 @@ cout out 0 10p
 .options rshunt=1e12
 
 .control
+let low = 0
+let mid = @vdd[dc]/2
+let high = @vdd[dc]
+set low = "$&low"
+set mid = "$&mid"
+set high = "$&high"
+set names = ( low mid high )
+set k = 1
+foreach level $low $mid $high
+  alter vcm dc = $level
+  set name = $names[$k]
+
 * a failed operating point leaves the shifters' latches between the rails, so each output must sit at its
 * normal-mode rail, the plain ones low and the inverted ones high
-op
-let rail_error = 0
-foreach line ladder soff tie sel0 sel1 sel2 sel3
-  let distance = v(xsense.{$line})
-  if distance > rail_error
-    let rail_error = distance
+  op
+  let rail_error = 0
+  foreach line ladder soff tie sel0 sel1 sel2 sel3
+    let distance = v(xsense.{$line})
+    if distance > rail_error
+      let rail_error = distance
+    end
   end
-end
-foreach line ladderb soffb tieb selb0 selb1 selb2 selb3
-  let distance = v(vdd) - v(xsense.{$line})
-  if distance > rail_error
-    let rail_error = distance
+  foreach line ladderb soffb tieb selb0 selb1 selb2 selb3
+    let distance = v(vdd) - v(xsense.{$line})
+    if distance > rail_error
+      let rail_error = distance
+    end
   end
-end
-let shifter_rail_mv = rail_error*1e3
-print shifter_rail_mv
-if rail_error > 0.1
-  echo "Error: a shifter output sits $&shifter_rail_mv mV from its rail"
-  quit 1
-end
+  let shifter_rail_{$name}_mv = rail_error*1e3
+  print shifter_rail_{$name}_mv
+  if rail_error > 0.1
+    echo "Error: a shifter output sits $&rail_error V from its rail with the shunt at $level V"
+    quit 1
+  end
 
-noise v(out, ref) vshunt lin 1 10k 10k 1
-setplot noise1
-let gain = onoise_spectrum/inoise_spectrum
+* run k's spectrum is the plot noise<k>
+  noise v(out, ref) vshunt lin 1 10k 10k 1
+  setplot noise$k
+  let gain = onoise_spectrum/inoise_spectrum
 
-* the network's and gates' shares come from the per-device noise in noise.raw, read by csa.post.noise
-write noise.raw
+* the level's input noise, and the network's and gates' shares, come from the per-device noise in
+* noise_low.raw, noise_mid.raw and noise_high.raw, read by csa.post.noise
+  write noise_{$name}.raw
 
 * a wrong gain means a wrong operating point, so it may give no figure
-if abs(gain - 10) > 0.5
-  echo "Error: gain at 10 kHz is $&gain, not 10"
-  quit 1
+  if abs(gain - 10) > 0.5
+    echo "Error: gain at 10 kHz is $&gain, not 10, with the shunt at $level V"
+    quit 1
+  end
+  let next = $k + 1
+  set k = "$&next"
 end
-
-let input_nv = inoise_spectrum*1e9
-print input_nv
 .endc
 .end

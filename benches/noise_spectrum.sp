@@ -8,7 +8,7 @@ vddd vddd 0 {vddd}
 .include $ROOT/benches/normal_mode.inc
 .include $ROOT/benches/reference.inc
 
-* the noise bench's circuit: shunt at mid-range, the sense voltage behind the 0.1 ohm shunt
+* the noise bench's circuit with the shunt at mid-range, the sense voltage behind the 0.1 ohm shunt
 vcm inn 0 {vdd/2}
 vshunt sense inn dc 0 ac 1
 rshunt sense inp 0.1

@@ -18,8 +18,13 @@ UNITS = 44
 GATE_DEVICES = 8
 
 
+# shunt common modes of 0 V, VDD/2 and VDD, one noise plot each
+LEVELS = ("low", "mid", "high")
+
+
 def shares(path):
-    """Input-referred noise of the network's resistors, of every gate in the shunt path, and the rest."""
+    """Input-referred noise, and the shares of the network's resistors, of every gate in the shunt path
+    and of the rest."""
     plot = rawfile.read_one(path, "noise")
     output = report.constant(plot, "onoise_spectrum")
     gain = output / report.constant(plot, "inoise_spectrum")
@@ -44,12 +49,17 @@ def shares(path):
     amplifier = output ** 2 - network - gates
     if amplifier < 0:
         raise MeasurementError(f"{path}: the network and gates make more noise than the whole")
-    return [(f"{part}_nv", math.sqrt(power) / gain * 1e9)
-            for part, power in (("network", network), ("gates", gates), ("amplifier", amplifier))]
+    parts = [(f"{part}_nv", math.sqrt(power) / gain * 1e9)
+             for part, power in (("network", network), ("gates", gates), ("amplifier", amplifier))]
+    return output / gain * 1e9, parts
 
 
 def noise(folder):
-    return shares(os.path.join(folder, "noise.raw"))
+    """Each level's input noise, the worst of them as input_nv, and the shares at the worst level."""
+    levels = {level: shares(os.path.join(folder, f"noise_{level}.raw")) for level in LEVELS}
+    worst = max(LEVELS, key=lambda level: levels[level][0])
+    return [(f"input_{level}_nv", levels[level][0]) for level in LEVELS] + [("input_nv", levels[worst][0])] \
+        + levels[worst][1]
 
 
 if __name__ == "__main__":
