@@ -39,7 +39,7 @@ Every figure below comes from `signoff run -v signoff/senseamp.toml` in `.ci/run
 | offset_tap1 to offset_tap4 | σ ≤ 4 mV | 0.75, 0.69, 0.68, 0.81 mV | tt, 30 samples | extracted amplifier | offset |
 | startup | ≤ 5 µs | 1.93 µs | ss_cold | extracted amplifier | startup |
 | supply_current | ≤ 500 µA | 179 µA | tt | extracted amplifier | supply |
-| noise_stretch | ≤ 40 nV/√Hz | 52.6 nV/√Hz (37.4 at best), unmet | ss_hot | extracted amplifier | noise |
+| noise_stretch | ≤ 40 nV/√Hz | 55.6 nV/√Hz (40.1 at best), unmet, the largest over the shunt at 0 V, VDD/2 and VDD, from `signoff sim` at four corners at commit c483fc7 | ss_hot | extracted amplifier | noise |
 | function_typical | ≤ 0.5 % | 0.075 % | tt | extracted amplifier | function |
 | function | ≤ 1.5 % | 0.091 % | ss_cold | extracted amplifier | function |
 | test_sequence | 4 strobes | 4 | every corner | extracted amplifier, sequencer RTL in Icarus | sequence |
@@ -89,6 +89,8 @@ Nine planted faults, each a patch in `tests/cases/faults/`, are caught by the sa
 Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
 At 3.6 V the class-AB control's NMOS would stand at 2.3 V of VDS, where its impact-ionisation current gave the Miller nodes a negative conductance and the open-loop amplifier a right-half-plane pole near 30 Hz at 27 °C and below. That device and its replica are therefore cascoded from a bias stack of their own (see the failure notes and the third design review), and the crossing runs at 3.6 V read a phase margin of at least 64.2°.
+
+The noise bench reads the most with the shunt at VDD at every corner, 43.0 nV/√Hz at tt against 39.7 at 0 V and 40.5 at VDD/2 (`signoff sim` at four corners at commit c483fc7). There the n pair's current reaches the fold through the PMOS load mirrors MD1 to MD4, whose noise the p pair's path at 0 V does not have.
 
 ## Use
 
@@ -194,7 +196,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 132 s a sample |
 | startup | csa_top, VDD from 0 V to the corner's supply in 1 µs (parameter `ramp`); the slowest of the core current, VBP, VBN, VCP, VCN and the output stage's current, the currents read from sense copies | settle_us, settle_after_ramp_us, leak_pct | 38 s |
 | supply | csa_top in normal mode, the shunt at 0 V, VDD/2 and VDD in turn | idd_ua (the largest), ladder_ua | 35 s |
-| noise | csa_top, an operating point whose shifter outputs must sit within 100 mV of their rails, then .noise at 10 kHz referred to the shunt, with the network's and the gates' shares read from the noise plot by `csa.post.noise` | input_nv | 18 s |
+| noise | csa_top with the shunt at 0 V, VDD/2 and VDD in turn, the ends and middle of the specification's common-mode range (the amplifier inputs then sit at REF/11, (5·VDD + REF)/11 and (10·VDD + REF)/11), each an operating point whose shifter outputs must sit within 100 mV of their rails, then .noise at 10 kHz referred to the shunt; `csa.post.noise` reads each level's noise and, at the worst level, the network's and the gates' shares from the noise plots | input_low_nv, input_mid_nv, input_high_nv, input_nv (the largest), shifter_rail_low_mv to shifter_rail_high_mv | 29 s (`signoff sim` at c483fc7, two corners at once) |
 | function | csa_top, the sense range's two ends (−(REF − 0.1 V)/10 with the shunt at 0 V, (VDD − 0.1 V − REF)/10 with INP at VDD) and eight shunt common modes from 0 V to VDD, two sense voltages each; the p pair's headroom at the low end from sense copies | gain_error_pct, pair_low_mv | 66 s |
 | tgate | one shunt gate swept from 0 V to VDD at 10 µA | ron_ohm | under 1 s |
 | failsafe | csa_top with VDDD absent at power-up, stepped off and back to 1.08 V, then lost during tap 4; a switch conducts above 1 µA through sense copies with the whole supply across them | gain_error_pct, gates_on, lines_stuck | 59 s |
