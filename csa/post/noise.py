@@ -17,7 +17,6 @@ UNITS = 44
 # the shunt gates' two devices each and the network's four always-on devices
 GATE_DEVICES = 8
 
-
 # shunt common modes of 0 V, VDD/2 and VDD, one noise plot each
 LEVELS = ("low", "mid", "high")
 
