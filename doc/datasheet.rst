@@ -238,7 +238,7 @@ Start-up
 Layout
 ------
 
-Every cell on the signal path, csa_bias, csa_gm, csa_summing, csa_output and csa_network, is drawn by a KLayout script (``layout/CELL.py``) that places the kit's PCells one at a time, and is signed off by ``signoff run signoff/core.toml``: DRC with zero errors, an LVS match and capacitance extraction, with one row on each extracted cell (gm_ratio, fold_headroom, bias_settle, output_pm and network_cmrr). The beta multiplier's 1:4 pair and its mirror are common-centroid with dummies, the input pairs are ABBA rows with dummies, the Zener halves sit beside the pairs they share a tail with, the top sources and the mirror are common-centroid, the output stage's p and n paths are mirror images with their Miller capacitors' bottom plates on OUT, and the network's two arms are interleaved in one rppd array about a common centroid. Every figure in this datasheet marked "extracted amplifier" simulates those five cells from their extracted layouts, with estimated wire loads on the nets between them. The shunt, tie and tap gates, the ladder and the shifters are simulated from their schematics. The figures are rendered from the GDS by ``make layout-png``.
+Every cell on the signal path, csa_bias, csa_gm, csa_summing, csa_output and csa_network, is drawn by a KLayout script (``layout/CELL.py``) that places the kit's PCells one at a time, and is signed off by ``signoff run signoff/core.toml``: DRC with zero errors, an LVS match and capacitance extraction, with one row on each extracted cell (gm_ratio, fold_headroom, bias_settle and output_pm) and three on the network (network_cmrr, network_cmrr_50k and network_offset). The beta multiplier's 1:4 pair and its mirror are common-centroid with dummies, the input pairs are ABBA rows with dummies, the Zener halves sit beside the pairs they share a tail with, the top sources and the mirror are common-centroid, the output stage's p and n paths are mirror images with their Miller capacitors' bottom plates on OUT, and the network's two arms are interleaved in one rppd array about a common centroid. With every extracted rppd unit's body scaled at its drawn place by a sheet-resistance gradient of 0.5 % per 100 µm, in x, in y or radially, the network's DC common-mode rejection stays at the bench's 200 dB floor at the four corners (network_gradient bench, ``signoff sim`` at commit 49bdfe3, extracted layout). Its offset over 25 mismatch samples of the extracted network at tt has a sigma of 0.32 mV at VDD − 0.1 V of common mode (network_offset bench, ``signoff sim`` with 25 samples at commit 49bdfe3, extracted layout). Every figure in this datasheet marked "extracted amplifier" simulates those five cells from their extracted layouts, with estimated wire loads on the nets between them. The shunt, tie and tap gates, the ladder and the shifters are simulated from their schematics. The figures are rendered from the GDS by ``make layout-png``.
 
 The sign-off of the drawn cells in the run that made the electrical characteristics gives:
 

@@ -82,9 +82,11 @@ The project adds rows of its own for the headroom and quiescent current of the a
 | fold_headroom | ≥ 50 mV | 60.7 mV (129.2 at tt) | ff_hot | extracted csa_summing | headroom |
 | bias_settle | ≤ 5 µs | 1.41 µs (0.57 at best) | tt | extracted csa_bias | bias_startup |
 | output_pm | ≥ 55° | 66.8° (74.2 at best) | ff_hot | extracted csa_output | stability |
-| network_cmrr | ≥ 80 dB | 138.8 dB (140.6 at best) | ss_hot | extracted csa_network | network |
+| network_cmrr | ≥ 80 dB | 200 dB, the bench's floor, under each of three gradients (`signoff sim` at commit 49bdfe3) | every corner | extracted csa_network, gradients applied | network_gradient |
+| network_cmrr_50k | ≥ 80 dB | 138.8 dB (140.6 at best) | ss_hot | extracted csa_network | network |
+| network_offset | σ ≤ 1.0 mV | 0.32 mV (`signoff sim` at commit 49bdfe3) | tt, 25 samples | extracted csa_network | network_offset |
 
-Nine planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs, each aimed at the shortest run that catches it. In `signoff/senseamp.toml`: the Miller capacitors drawn 118 µm square in the schematic and in csa_output's layout script, so the strobes read before the follower settles while each reading stays flat within its window (sequence_reading), the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (model_gbw_ratio, through the model), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap) and the sequencer's break cycle between taps removed (logic_bench). In `signoff/core.toml`: the same Zener fault (gm_ratio of the extracted csa_gm), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle) and the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units).
+Ten planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs, each aimed at the shortest run that catches it. In `signoff/senseamp.toml`: the Miller capacitors drawn 118 µm square in the schematic and in csa_output's layout script, so the strobes read before the follower settles while each reading stays flat within its window (sequence_reading), the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (model_gbw_ratio, through the model), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap) and the sequencer's break cycle between taps removed (logic_bench). In `signoff/core.toml`: the same Zener fault (gm_ratio of the extracted csa_gm), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle), the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units) and each arm's R1 moved from the middle of csa_network's array to the row ends (network_cmrr).
 
 Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
@@ -172,11 +174,17 @@ The areas and wiring capacitances are from `signoff run signoff/core.toml`. The 
 | fold_headroom | csa_summing | headroom | ≥ 50 mV | 60.7 mV | ff_hot |
 | bias_settle | csa_bias | bias_startup | ≤ 5 µs | 1.41 µs | tt |
 | output_pm | csa_output | stability | ≥ 55° | 66.8° | ff_hot |
-| network_cmrr | csa_network | network | ≥ 80 dB | 138.8 dB | ss_hot |
+| network_cmrr | csa_network | network_gradient | ≥ 80 dB | 200 dB (`signoff sim` at commit 49bdfe3) | every corner |
+| network_cmrr_50k | csa_network | network | ≥ 80 dB | 138.8 dB | ss_hot |
+| network_offset | csa_network | network_offset | σ ≤ 1.0 mV | 0.32 mV (`signoff sim` at commit 49bdfe3) | tt, 25 samples |
 
-Its planted faults are the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units), the Zener NMOS's gate tied to its source in the schematic and in csa_gm's layout script (gm_ratio, about 2.0 at every corner) and the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle, 23 µs at tt; at ff_hot the core starts by leakage alone in 2.4 µs). `signoff/senseamp.toml` simulates the five extracted cells in every bench. The nets between them carry estimated wire loads in the parent SPICE (20 fF on the bias lines, the amplifier's inputs and the network's outer nets, 10 fF between the amplifier's stages, 50 fF on OUT) until the macro is assembled.
+Its planted faults are the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units), the Zener NMOS's gate tied to its source in the schematic and in csa_gm's layout script (gm_ratio, about 2.0 at every corner), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle, 23 µs at tt; at ff_hot the core starts by leakage alone in 2.4 µs) and each arm's R1 moved from the middle of csa_network's array to the row ends, the p arm's to the right and the n arm's to the left, with DRC and LVS still clean (network_cmrr, 70.5 dB at every corner). `signoff/senseamp.toml` simulates the five extracted cells in every bench. The nets between them carry estimated wire loads in the parent SPICE (20 fF on the bias lines, the amplifier's inputs and the network's outer nets, 10 fF between the amplifier's stages, 50 fF on OUT) until the macro is assembled.
 
-The network bench (`benches/network.sp`) drives the extracted network alone as csa_top does, SP and SN through 100 Ω, REF and OUT each from 10 Ω at 1.2 V, and AP and AM loaded by 1 pF each. It reads AP − AM for a common-mode signal on SP = SN against that for a differential one, at 10 Hz and 50 kHz and at common modes of 0.1 V, VDD/2 and VDD − 0.1 V. The row network_cmrr asks for 80 dB at 50 kHz, which keeps the drawn imbalance at a sixth of the mismatch that the design review measured as 64 dB for the whole amplifier at tt. The extracted cell reads 138.8 dB (ss_hot) to 140.6 dB (ff_hot), and the schematic reads 200 dB, the bench's floor.
+The network bench (`benches/network.sp`) drives the extracted network alone as csa_top does, SP and SN through 100 Ω, REF and OUT each from 10 Ω at 1.2 V, and AP and AM loaded by 1 pF each. It reads AP − AM for a common-mode signal on SP = SN against that for a differential one, at 10 Hz and 50 kHz and at common modes of 0.1 V, VDD/2 and VDD − 0.1 V. The row network_cmrr_50k asks for 80 dB at 50 kHz, which keeps the imbalance of the arms' wiring capacitance at a sixth of the mismatch that the design review measured as 64 dB for the whole amplifier at tt. The extracted cell reads 138.8 dB (ss_hot) to 140.6 dB (ff_hot), and the schematic reads 200 dB, the bench's floor. With no gradient and no mismatch the drawn network is exact at DC, so this bench cannot see a ratio error in the drawing.
+
+The network_gradient bench (`benches/network_gradient.py`, measured by `csa/network.py`) judges the drawn ratio as a gradient would spoil it. It places each extracted rppd unit on the drawing by following the arms' chains of units from SP, SN, REF and OUT in the extracted netlist, in the schematic and in the GDS, where KLayout's netlist extractor joins Metal1, Via1 and Metal2 from the heads of every PolyRes body. The three must agree in their chains, end nets and dummies, or the bench stops without a figure. Each unit's body is then lengthened by the mean over it of a sheet-resistance gradient of 0.5 % per 100 µm, in x, in y, and radially from the centroid of the 44 units with the square of the distance. Three copies of the netlist are simulated together, and their rejection is read as in the network bench at 1 Hz, worst of the three common modes. The row network_cmrr takes the worst of the three gradients, and at 80 dB allows a ratio error of 1.1e-3 between the arms, about half the sigma of their mismatch. The gradient's size is an estimate, not a measurement of this kit. A plastic package's in-plane stress changes by the order of 100 MPa within a millimetre of a die's edge, a strain of about 6e-4 in silicon, which p+ poly with a gauge factor of 20 to 30 turns into 1 to 2 % per mm, or at most about 0.2 % per 100 µm. Heat moves rppd far less, by the kit's tc1 of 170 ppm/K. The bench takes two and a half times the stress estimate. With `signoff sim signoff/core.toml network_gradient network --corner tt,ss_cold,ss_hot,ff_hot` at commit 49bdfe3 on the extracted cell, the drawn network reads the bench's 200 dB floor under all three gradients at the four corners. Each arm's R1 and R2 share a centroid, which cancels a linear gradient within the arm, and the n arm mirrors the p arm, so the y and radial gradients act alike on both arms. With the planted fault applied to a copy of the same commit, R1 at the row ends, the same command reads 70.5 dB under the x gradient at every corner and the bench's floor under the other two, while the 50 kHz figure rises to 141.5 dB (ss_hot). The bench takes about 2 s a corner.
+
+The network_offset bench (`benches/network_offset.sp`) holds SP = SN at VDD − 0.1 V, the common mode farthest from REF at every corner, with OUT at REF, and prints AP − AM, which enters the offset (OUT − REF)/11 one to one. The row network_offset asks for a sigma of at most 1.0 mV over 25 mismatch samples at tt, the share that the offset budget (Rail-to-rail current-sense amplifier: architecture, section Budgets) gives the network and its gates. With `signoff sim signoff/core.toml network_offset --corner tt --samples 25` at commit 49bdfe3 on the extracted cell, the samples read −0.80 to 0.54 mV, with a mean of 0.045 mV and a sigma of 0.323 mV, a ratio mismatch of 2.0e-3 sigma between the arms. The worst sample's DC rejection is 67.1 dB. The 25 samples take about 5 CPU-seconds, and the planted fault, which rebuilds csa_network and reruns the gradient bench at the four corners, about 5 s.
 
 `make kit-rules` measures two of the kit's rules on every GDS in `build/gds` with `layout/kit_rules.py`, apart from the sign-off DRC, and CI runs it: LU.b (every point of N+ Activ outside NWell within 20 µm of a substrate tie) and the wide-metal spacing rules M1.e to M5.f and TM2.bR. The farthest N+ point lies 6.8 µm from a tie in csa_bias, 12.0 µm in csa_gm, 13.9 µm in csa_summing, 6.0 µm in csa_output and 2.0 µm in csa_network. The closest space beside a wide line is 0.30 µm on Metal2 and Metal3 in csa_bias and csa_summing and 0.40 µm on Metal2 in csa_gm and csa_network, against 0.24 µm, and csa_output has no other metal within the rules' reach of a wide line.
 
