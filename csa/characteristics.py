@@ -25,8 +25,12 @@ class Line(NamedTuple):
 # datasheet lines in order, each from one row of the sign-off configuration
 LINES = (
     Line("supply_current", "Supply current", "TM low, largest over the shunt at 0 V, VDD/2 and VDD", "extracted amplifier"),
-    Line("dc_gain", "Open-loop gain", "lowest over common mode 0.1 V to VDD − 0.1 V", "extracted amplifier"),
-    Line("gbw", "Unity-gain bandwidth", "lowest over common mode, 10 pF", "extracted amplifier"),
+    Line("dc_gain", "Open-loop gain", "OUT at REF, lowest over common mode 0.1 V to VDD − 0.1 V", "extracted amplifier"),
+    Line("dc_gain_out_low", "Open-loop gain", "OUT at 0.1 V, lowest over common mode 0.1 V, VDD/2 and VDD − 0.1 V", "extracted amplifier"),
+    Line("dc_gain_out_high", "Open-loop gain", "OUT at VDD − 0.1 V, lowest over common mode 0.1 V, VDD/2 and VDD − 0.1 V", "extracted amplifier"),
+    Line("gbw", "Unity-gain bandwidth", "OUT at REF, lowest over common mode, 10 pF", "extracted amplifier"),
+    Line("gbw_out_low", "Unity-gain bandwidth", "OUT at 0.1 V, lowest over common mode 0.1 V, VDD/2 and VDD − 0.1 V, 10 pF", "extracted amplifier"),
+    Line("gbw_out_high", "Unity-gain bandwidth", "OUT at VDD − 0.1 V, lowest over common mode 0.1 V, VDD/2 and VDD − 0.1 V, 10 pF", "extracted amplifier"),
     Line("gbw_ratio", "GBW ratio", "highest over lowest GBW across common mode", "extracted amplifier"),
     Line("pm_low", "Phase margin", "follower, common mode 0.1 V, 10 pF", "extracted amplifier"),
     Line("pm_mid", "Phase margin", "follower, common mode VDD/2, 10 pF", "extracted amplifier"),
