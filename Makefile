@@ -159,7 +159,7 @@ drift: deps netlist layout
 	  --out $(DRIFT_FOLDER)/samples > $(DRIFT_FOLDER)/samples.log 2>&1
 	-signoff sim benches/drift.toml drift --schematic --corner tt,ss_2v7,ff_3v6 -j $(DRIFT_JOBS) \
 	  --out $(DRIFT_FOLDER)/processes > $(DRIFT_FOLDER)/processes.log 2>&1
-	$(PYTHON) -m csa.drift --command "make drift" --samples $(DRIFT_FOLDER)/samples $(DRIFT_SAMPLES) \
+	$(PYTHON) -m csa.drift --command "make drift at commit $$(git describe --always --dirty)" --samples $(DRIFT_FOLDER)/samples $(DRIFT_SAMPLES) \
 	  --processes $(DRIFT_FOLDER)/processes doc/drift.rst
 
 # datasheet figures in doc/plots, drawn by csa/plots.py from fresh runs of the benches at four corners and
