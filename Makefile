@@ -10,7 +10,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
 .PHONY: all deps netlist layout layout-stress layout-png test signoff typical logic flow gm-sweep kit-rules crossings mismatch records drift plots characteristics clean
 
-BENCHES := sequence openloop stability offset startup supply noise function headroom tgate failsafe abort \
+BENCHES := sequence openloop ends stability offset startup supply noise function headroom tgate failsafe abort \
            model logic flow
 TYPICAL_JOBS ?= $(shell nproc)
 

@@ -99,7 +99,16 @@ VDD from 2.7 V to 3.6 V, −40 °C to 125 °C, REF 1.2 V, OUT into 10 pF, unless
 
 .. include:: characteristics.rst
 
+The open-loop gain and the GBW are given with OUT at REF over the whole common-mode range (openloop bench), and with OUT at 0.1 V and at VDD − 0.1 V at common modes of 0.1 V, VDD/2 and VDD − 0.1 V (ends bench). The output stage leaves less gain as OUT nears either rail, so a full-scale sense current costs bandwidth. In ``signoff sim`` of the ends bench at commit 2a3ceb1 on the extracted amplifier, the lowest GBW with OUT at an end is 2.04 MHz at ss_hot (inputs at 0.1 V, OUT at VDD − 0.1 V), where the openloop row with OUT at REF reads 2.42 MHz, and the lowest DC gain is 79.7 dB at ff_hot (inputs and OUT at 0.1 V).
+
 The crossings between the corners (ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C and at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives, REF at 1.1 V and 1.3 V) are run by ``make crossings`` and listed in the generated table ``doc/crossings.txt``. Offset over 200 mismatch samples and the GBW ratio over 20 are run by ``make mismatch`` on the schematic and listed in ``doc/mismatch.txt``.
+
+Input current and drift
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The input current and the temperature drifts come from ``make drift``, which sweeps csa_top in normal mode on the schematic netlists, the shunt's common mode on INN from 0 V to VDD and INP from −50 mV to +100 mV above it, at −40 °C, 27 °C and 125 °C in one run. Each input carries its arm of the difference network, (V_INP − V_REF)/110 kΩ into INP and (V_INN − V_OUT)/110 kΩ into INN, and the shunt's Kelvin leads carry it. The offset is (OUT − REF)/11 with both inputs on one level, and its drift is taken from the −40 °C and 125 °C points over 20 mismatch samples at tt, each keeping its one draw at the three temperatures. The gain drift is taken the same way at tt, ss and ff at their supplies without mismatch. Min and max of the input current are over the four sign-off corners (ss_cold, ss_hot and ff_hot are the ss and ff runs at −40 °C and 125 °C), and typ is tt.
+
+.. include:: drift.rst
 
 Typical curves
 --------------
@@ -221,7 +230,7 @@ Application notes
 -----------------
 
 Shunt
-   Connect INP and INN to the shunt's own sense terminals. Each input sees 10 kΩ through its shunt gate into the amplifier's input, which stands at (10·V_CM + V_REF)/11, so an input draws (V_CM − V_REF)/110 kΩ, about 19 µA with the shunt at 3.3 V. The difference network's own ratio sets the gain. The shunt gate's resistance adds to R1, and R2 carries an always-on gate of a tenth of the shunt gate's width at its inner end, so the ratio holds as the gate's resistance moves with corner and common mode. With REF at 1.2 V, OUT's range of 0.1 V to VDD − 0.1 V gives a sense range of −110 mV to +140 mV at 2.7 V and +230 mV at 3.6 V. The function bench drives both ends of that range at every corner, −110 mV with the shunt at 0 V and the top with INP at VDD, within the gain error given above. At the low end the amplifier's inputs stand at 9 mV, below the 0.1 V edge of the open-loop rows, and at ff_hot the p pair runs 31 mV into triode there, yet the loop gain still holds the gain (function bench of the run named above).
+   Connect INP and INN to the shunt's own sense terminals. Each input sees 10 kΩ through its shunt gate into the amplifier's input, which stands at (10·V_CM + V_REF)/11, so an input draws (V_CM − V_REF)/110 kΩ, about 19 µA with the shunt at 3.3 V (see Input current and drift). The difference network's own ratio sets the gain. The shunt gate's resistance adds to R1, and R2 carries an always-on gate of a tenth of the shunt gate's width at its inner end, so the ratio holds as the gate's resistance moves with corner and common mode. With REF at 1.2 V, OUT's range of 0.1 V to VDD − 0.1 V gives a sense range of −110 mV to +140 mV at 2.7 V and +230 mV at 3.6 V. The function bench drives both ends of that range at every corner, −110 mV with the shunt at 0 V and the top with INP at VDD, within the gain error given above. At the low end the amplifier's inputs stand at 9 mV, below the 0.1 V edge of the open-loop rows, and at ff_hot the p pair runs 31 mV into triode there, yet the loop gain still holds the gain (function bench of the run named above).
 
 REF
    REF returns the non-inverting arm's R2, which carries (V_CM − V_REF)/110 kΩ, at most about 23 µA with the shunt at 3.6 V and REF at 1.1 V. Drive it from a source of 10 Ω or less that can sink and source that current. A resistance r in series with REF drops the arm's current across itself, which reaches OUT in full, and unbalances the arms by r/100 kΩ. Every bench drives REF through 10 Ω.

@@ -49,7 +49,7 @@ Every figure below comes from `signoff run -v signoff/senseamp.toml` in `.ci/run
 | hold_slack | ≥ 0 ns | 0.125 ns | fast | routed sequencer | flow |
 | route_violations | 0 | 0 | | routed sequencer | flow |
 
-The project adds rows of its own for the headroom and quiescent current of the amplifier, the test mode, the model and the shunt gates:
+The project adds rows of its own for the headroom and quiescent current of the amplifier, the open loop with OUT at either end of its range, the test mode, the model and the shunt gates:
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
@@ -57,6 +57,8 @@ The project adds rows of its own for the headroom and quiescent current of the a
 | control_headroom | ≥ 50 mV | 190 mV | ss_cold | extracted amplifier | headroom |
 | output_iq_low | ≥ 40 µA | 54.2 µA | ss_cold | extracted amplifier | headroom |
 | output_iq_high | ≤ 200 µA | 160.4 µA | ff_hot | extracted amplifier | headroom |
+| dc_gain_out_low, dc_gain_out_high | ≥ 70 dB | 79.7 dB, 82.2 dB | ff_hot | extracted amplifier, `signoff sim` at commit 2a3ceb1 | ends |
+| gbw_out_low, gbw_out_high | ≥ 2 MHz | 2.11 MHz, 2.04 MHz | ss_hot | extracted amplifier, `signoff sim` at commit 2a3ceb1 | ends |
 | startup_slow_ramp | ≤ 5 µs | 1.17 µs after VDD reaches its final value on a 100 µs ramp | ss_cold | extracted amplifier | startup |
 | offset_test_node | ≤ 20 mV | 4.0 mV | tt, 30 samples | extracted amplifier | offset |
 | offset_test_node_corners | ≤ 20 mV | 6.2 mV | ss_hot | extracted amplifier | offset |
@@ -187,6 +189,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 | bench | what it runs | figures | time |
 |---|---|---|---|
 | openloop | csa_bias and csa_opamp with the network's load and 10 pF, DC servo, AC at 50 mV common-mode steps, refined in 5 mV steps around each local minimum; each point's operating point is written beside its response and held to its label | gain_min_db, gbw_min_mhz, gbw_ratio | 499 s |
+| ends | the openloop circuit (`benches/openloop.inc`) with INN and the sense voltage set so that OUT sits at 0.1 V and at VDD − 0.1 V, amplifier common mode at 0.1 V, VDD/2 and VDD − 0.1 V, one AC from 0.1 Hz at each of the six points; each point's operating point is written beside its response and held to its label | gain_out_low_db, gain_out_high_db, gbw_out_low_mhz, gbw_out_high_mhz | 20 s (`signoff sim` at commit 2a3ceb1) |
 | stability | follower loop gain by voltage injection at 0.1 V, VDD/2 and VDD − 0.1 V, from 10 mHz | pm_low_deg, pm_mid_deg, pm_high_deg | 50 s |
 | headroom | operating points of the open-loop circuit with the amplifier inputs 0.1 V from either rail; sense copies of the pairs, top sources, cascodes, mirror, class-AB control and output devices, driven from the nets' voltages, report each device's saturation voltage and current | margin_mv, pair_mv, fold_mv, control_mv, iq_min_ua, iq_max_ua | 34 s |
 | offset | csa_top walked through the four taps as the test sequence does | tap1_mv to tap4_mv, node1_mv to node4_mv, node_error_mv | 132 s a sample |
@@ -204,6 +207,8 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 
 The sequence bench leaves the sequencer's input pin buffer out of the clock path and sets ngspice's `xtrtol` to 7, the time-step tolerance of every other bench, which ngspice otherwise drops to 1 for the whole circuit once any XSPICE device is present. At tt this took the bench from 7.7 to 2.5 minutes, and moved its figures by at most 2.5 nV (`signoff sim signoff/senseamp.toml sequence --corner tt` before and after; rail_mv, node_error_mv and the other readings agree to five digits). The abort, supply, failsafe, offset, startup and sequence benches take larger maximum time steps than before, at most 20 ns to 250 ns, where the edges set the step anyway. At tt their figures moved by at most 0.0002 % of gain error (failsafe) and 3 ns of settling (startup), and the offset samples agree to seven digits. The offset bench also takes a truncation-error factor (`trtol`) of 20 against the default 7, which drops a quarter of its steps at the control edges, where nothing is read, and moves its readings at tt by at most 0.2 nV.
 
+The ends bench shares its circuit with openloop through `benches/openloop.inc`, and its post (`csa.post.ends`) holds each point's operating point to its label as openloop's does, with OUT within 20 mV of the level asked for. It keeps the amplifier's inputs at the common modes of the open-loop rows, so two of its six points put INN outside the pins' range: with the inputs at 0.1 V and OUT at VDD − 0.1 V, INN sits (VDD − REF)/10 below 0 V (0.21 V at tt), and with the inputs at VDD − 0.1 V and OUT at 0.1 V about as far above VDD. They are kept as the input stage at the edge of its range with the output at the far rail. In use the shunt stays within 0 V to VDD, and where OUT sits at the opposite end the amplifier's inputs then stand at least 0.29 V from the rail at tt. At the four corners (`signoff sim signoff/senseamp.toml ends --corner tt,ss_cold,ss_hot,ff_hot -j 2` at commit 2a3ceb1) the lowest GBW with OUT at an end is 2.04 MHz at ss_hot, inputs at 0.1 V and OUT at VDD − 0.1 V, against the 2.42 MHz of the openloop row with OUT at REF, and the lowest DC gain 79.7 dB at ff_hot, inputs and OUT at 0.1 V, against 111.2 dB. Each corner took 15 s to 20 s, two corners at a time.
+
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
 
 The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_startup`) ramps VDD from 0 V in 1 µs into the extracted csa_bias alone, loaded by copies of the tail, bias and cascode devices that its lines drive in csa_gm and csa_summing (drain, source and bulk on the rail, which loads a line at least as much as the device does) and 20 fF of distribution on each line. It gives bias_settle, the slowest of the core current, VBP, VBN, VCP and VCN to settle within 1 % after VDD reaches 2.7 V, in about 10 s a corner. Both start-up benches read the injector's and the core branch's currents from sense copies driven by their nets' voltages, since the extracted cell renames its devices.
@@ -220,9 +225,11 @@ The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_st
 
 `make records` uses the model for the records too long for CI, written as generated tables in `doc/records/`: the offset reading against the shunt's common mode in 10 mV steps (nominal on the extracted core, sigma over RECORD_SAMPLES mismatch samples of the schematic), the gain error over the full shunt range and the input noise spectrum from 10 Hz to 1 MHz, each at the four corners. Its tables were last written when csa_gm and csa_summing alone were drawn, and have not been rewritten since.
 
+`make drift` gives the datasheet's input current and temperature drifts from `benches/drift.sp` (configuration `benches/drift.toml`, measured by `csa.post.drift`) on the schematic netlists. It sweeps csa_top in normal mode, the shunt's common mode on INN from 0 V to VDD in steps of VDD/32 with INP at −50 mV, 0, +50 mV and +100 mV from it, each pin through an ammeter, at −40 °C, 27 °C and 125 °C in one run, so that a mismatch sample keeps its one draw at all three. Each sweep steps from point to point, because a fresh operating point with the shunt at VDD failed for 12 of 20 mismatch samples. The target runs DRIFT_SAMPLES mismatch samples (default 20) at tt, and tt, ss at 2.7 V with wcs passives and ff at 3.6 V with bcs passives without mismatch, DRIFT_JOBS at a time (default 2). `csa.drift` then writes `doc/drift.rst`, which the datasheet includes: the current into INP and INN at the four corners, the drift of the offset (OUT − REF)/11 with both inputs on one level over the samples, and the drift of the gain between −50 mV and +100 mV, both from the −40 °C and 125 °C points, with any run that failed listed. Its last run, at commit fc3e1ec, took 1.8 minutes (3.1 CPU-minutes). The inputs draw −11.9 µA to 23.7 µA over the four corners, the offset drifts by a sigma of 0.97 µV/°C (largest 1.98 µV/°C of 20 samples) and the gain by −0.91 to 1.55 ppm/°C.
+
 ## Documents
 
 - `doc/design_review.rst`: findings of the design reviews, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/datasheet.rst`: the datasheet, with its generated tables `doc/characteristics.rst` and `doc/core.rst` (`make characteristics`) and its figures in `doc/plots/` (`make plots`).
-- `doc/crossings.txt`, `doc/mismatch.txt`, `doc/gmsweep.txt` and `doc/records/`: generated tables of the runs outside CI.
+- `doc/crossings.txt`, `doc/mismatch.txt`, `doc/gmsweep.txt`, `doc/drift.rst` and `doc/records/`: generated tables of the runs outside CI.
