@@ -124,43 +124,28 @@ crossings: deps netlist layout
 	$(PYTHON) -m csa.post.crossings --config benches/crossings.toml --command "make crossings" \
 	  $(CROSSINGS_FOLDER) doc/crossings.txt
 
-# mismatch outside CI, the offset at tt and the open loop at tt and at ss_cold, where the GBW ratio has its
-# least margin; a sample that fails is listed in the table, so signoff sim may exit non-zero.
-# Both run on the schematic, as the specification's offset rows are a schematic mismatch run.
+# mismatch outside CI: the offset at tt on the schematic, as the specification's offset rows are a schematic
+# mismatch run, and the open loop on the extracted amplifier at ss_cold and at ss_cold with bcs passives, where
+# the GBW ratio has its least room. OFFSET_SAMPLES=0 leaves the offset out, and the table says so. A sample
+# that fails is listed in the table, so signoff sim may exit non-zero.
 OFFSET_SAMPLES ?= 200
 OPENLOOP_SAMPLES ?= 20
-OPENLOOP_CORNERS := tt ss_cold
+OPENLOOP_CORNERS := ss_cold ss_cold_bcs
 MISMATCH_FOLDER := build/mismatch
 MISMATCH_TABLE ?= doc/mismatch.txt
 
 mismatch: deps netlist layout
 	@mkdir -p $(MISMATCH_FOLDER) $(dir $(MISMATCH_TABLE))
-	-signoff sim $(CONFIG) offset --schematic --corner tt --samples $(OFFSET_SAMPLES) -j $(JOBS) \
-	  --out $(MISMATCH_FOLDER)/offset > $(MISMATCH_FOLDER)/offset.log 2>&1
+	$(if $(filter-out 0,$(OFFSET_SAMPLES)),-signoff sim $(CONFIG) offset --schematic --corner tt \
+	  --samples $(OFFSET_SAMPLES) -j $(JOBS) --out $(MISMATCH_FOLDER)/offset > $(MISMATCH_FOLDER)/offset.log 2>&1)
 	-for corner in $(OPENLOOP_CORNERS); do \
-	  signoff sim $(CONFIG) openloop --schematic --corner $$corner --samples $(OPENLOOP_SAMPLES) -j $(JOBS) \
+	  signoff sim benches/mismatch.toml openloop --corner $$corner --samples $(OPENLOOP_SAMPLES) -j $(JOBS) \
 	    --out $(MISMATCH_FOLDER)/openloop_$$corner > $(MISMATCH_FOLDER)/openloop_$$corner.log 2>&1; \
 	done
-	$(PYTHON) -m csa.post.mismatch --config $(CONFIG) --command "make mismatch" --schematic \
+	$(PYTHON) -m csa.post.mismatch --config benches/mismatch.toml --command "make mismatch" \
 	  --offset $(MISMATCH_FOLDER)/offset $(OFFSET_SAMPLES) \
 	  $(foreach corner,$(OPENLOOP_CORNERS),--openloop $(corner) $(MISMATCH_FOLDER)/openloop_$(corner) $(OPENLOOP_SAMPLES)) \
 	  $(MISMATCH_TABLE)
-
-# input current, offset drift and gain drift from DC sweeps of csa_top at -40, 27 and 125 C, outside CI:
-# DRIFT_SAMPLES mismatch samples at tt, and tt, ss and ff at their supplies without mismatch, all on the schematic.
-# A run that fails is listed in the table, so signoff sim may exit non-zero here.
-DRIFT_SAMPLES ?= 20
-DRIFT_JOBS ?= 2
-DRIFT_FOLDER := build/drift
-
-drift: deps netlist layout
-	@mkdir -p $(DRIFT_FOLDER) doc
-	-signoff sim benches/drift.toml drift --schematic --corner tt --samples $(DRIFT_SAMPLES) -j $(DRIFT_JOBS) \
-	  --out $(DRIFT_FOLDER)/samples > $(DRIFT_FOLDER)/samples.log 2>&1
-	-signoff sim benches/drift.toml drift --schematic --corner tt,ss_2v7,ff_3v6 -j $(DRIFT_JOBS) \
-	  --out $(DRIFT_FOLDER)/processes > $(DRIFT_FOLDER)/processes.log 2>&1
-	$(PYTHON) -m csa.drift --command "make drift at commit $$(git describe --always --dirty)" --samples $(DRIFT_FOLDER)/samples $(DRIFT_SAMPLES) \
-	  --processes $(DRIFT_FOLDER)/processes doc/drift.rst
 
 # datasheet figures in doc/plots, drawn by csa/plots.py from fresh runs of the benches at four corners and
 # from the samples that make mismatch left, which this target does not rerun. A missed row still leaves its

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 
 # the shortest bench of each block
-BENCHES = ("openloop", "stability", "headroom", "startup", "supply", "function", "tgate", "offset", "failsafe", "abort", "noise")
+BENCHES = ("openloop", "ends", "stability", "headroom", "startup", "supply", "function", "tgate", "offset", "failsafe", "abort",
+           "noise")
 
 
 def reads(bench, parameter):

@@ -19,7 +19,7 @@ VARIANTS = {
 # the stage's neighbours, from their schematics where the sign-off netlist has no drawn copy
 NEIGHBOURS = ["csa_bias", "csa_summing", "csa_output"]
 
-# differential input of each copy is +-2 half, so the two copies differ by 4 half
+# the differential input is +-2 half, so the two sweeps differ by 4 half
 HALF = 1e-3
 STEP = 0.005
 RAIL_MARGIN = 0.1
@@ -28,41 +28,45 @@ HOLD_LIMIT = 1e-3
 DECK = """\
 gm of csa_gm into csa_summing, {variant} at {corner}
 .include {header}
-* the operating point at 0.1 V needs a 1 Tohm shunt on every node to converge at ss_cold
-.option reltol=1e-7 abstol=1e-15 vntol=1e-9 rshunt=1e12 itl1=500 itl2=500
+* the operating point at 0.1 V needs a 1 Tohm shunt on every node to converge at ss_cold. With the long n tail
+* the first point fails at tt under reltol=1e-7; at 1e-6 the gm, a 1e-2 part of the branch currents, keeps
+* four digits.
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9 rshunt=1e12 itl1=500 itl2=500
 {includes}
 
 * the servo holds OUT at mid-supply by feeding GN, so it takes the stage's output current
-.subckt held_stage CM SERVO GN OUT VDD half=0
-vplus source_plus CM dc {{half}}
-vminus source_minus CM dc {{-half}}
-rplus source_plus INP 10
-rminus source_minus INM 10
-xbias VBP VBN VCP VCN VDD 0 csa_bias
-xgm INP INM NP NM PP PM VBP VBN VDD 0 csa_gm
-xsumming NP NM PP PM VBP VBN VCP VCN GP GN VDD 0 csa_summing
-xoutput GP GN OUT VDD 0 csa_output
-cload OUT 0 10p
+vplus source_plus cm dc {half}
+vminus source_minus cm dc {minus_half}
+rplus source_plus inp 10
+rminus source_minus inm 10
+xbias vbp vbn vcp vcn supply 0 csa_bias
+xgm inp inm np nm pp pm vbp vbn supply 0 csa_gm
+xsumming np nm pp pm vbp vbn vcp vcn gp gn supply 0 csa_summing
+xoutput gp gn out supply 0 csa_output
+cload out 0 10p
 vmid mid 0 {{vdd/2}}
-gservo 0 SERVO OUT mid 10m
-.ends
+gservo 0 servo out mid 10m
+vsense servo gn 0
 
 vsupply supply 0 {{vdd}}
 vcm cm 0 dc {{vdd/2}}
-xplus cm servo_plus gn_plus out_plus supply held_stage half={half}
-vsense_plus servo_plus gn_plus 0
-xminus cm servo_minus gn_minus out_minus supply held_stage half={minus_half}
-vsense_minus servo_minus gn_minus 0
 
 .control
-* down from the top, whose operating point converges at every corner even with the Zener off, where the
-* one at 0.1 V does not at tt
+* one circuit swept with the input difference and again with it reversed, so that a mismatch sample is
+* the same devices in both sweeps. Each runs down from the top, whose operating point converges at every
+* corner even with the Zener off, where the one at 0.1 V does not at tt.
 dc vcm {high} {low} -{step}
 let vcm = v(cm)
-let gm = (i(vsense_plus) - i(vsense_minus))/{difference}
+let plus = i(vsense)
+let hold_plus = vecmax(abs(v(out) - {vdd}/2))
+alter vplus dc = {minus_half}
+alter vminus dc = {half}
+dc vcm {high} {low} -{step}
+let hold_minus = vecmax(abs(v(out) - {vdd}/2))
+let hold = {previous}.hold_plus
+let gm = ({previous}.plus - i(vsense))/{difference}
+let vcm = v(cm)
 let vdd = {vdd}
-let hold = vecmax(abs(v(out_plus) - vdd/2))
-let hold_minus = vecmax(abs(v(out_minus) - vdd/2))
 print hold hold_minus
 write {raw} vcm gm vdd
 .endc
@@ -156,7 +160,7 @@ def main(arguments):
         deck.write_text(DECK.format(
             variant=name, corner=corner, header=header, includes=includes,
             half=f"{HALF:g}", minus_half=f"{-HALF:g}", low=f"{RAIL_MARGIN:g}", high=f"{vdd - RAIL_MARGIN:.4g}",
-            step=f"{STEP:g}", difference=f"{4 * HALF:g}", vdd=vdd, raw=f"gm_{name}.raw"))
+            step=f"{STEP:g}", difference=f"{4 * HALF:g}", vdd=vdd, raw=f"gm_{name}.raw", previous="dc1"))
         for problem in simulate(deck)[:5]:
             print(f"gmsweep: {deck.name}: {problem}", file=sys.stderr)
             failed = True

@@ -95,7 +95,7 @@ transistors_bottom = max(head_tracks.values()) + 2.0
 
 # VBN diode MN3 and the VCP sink MN4, then the MN10 replica MNC over the divider's tap
 n_bias = [dummy("nmosHV", 4, 4),
-          mos("nmosHV", 4, 4, 2, "VBN", "VBN", "VSS"),    # MN3
+          mos("nmosHV", 4, 12, 6, "VBN", "VBN", "VSS"),   # MN3
           mos("nmosHV", 4, 4, 2, "VCP", "VBN", "VSS"),    # MN4
           mos("nmosHV", 4, 1, 3, "VCN", "VCN", "S"),      # MNC
           dummy("nmosHV", 4, 1)]
@@ -113,7 +113,7 @@ _, n_right, n_top = block("ptap1", [n_bias] + core, transistors_bottom)
 # and the p-pair replica's source MP4B (E) mirrored about the next row's centre
 mirror_a = mos("pmosHV", 4, 4, 2, "VBP", "VBP", "VDD")
 mirror_b = mos("pmosHV", 4, 4, 2, "NA", "VBP", "VDD")
-mirror_c = mos("pmosHV", 4, 4, 2, "VBN", "VBP", "VDD")
+mirror_c = mos("pmosHV", 4, 8, 4, "VBN", "VBP", "VDD")
 mirror_e = mos("pmosHV", 4, 4, 2, "Q", "VBP", "VDD")
 mirror_f = mos("pmosHV", 4, 4, 2, "VCN", "VBP", "VDD")
 mirror_dummy = dummy("pmosHV", 4, 4)

@@ -11,11 +11,11 @@ canvas = Canvas("csa_gm")
 p_unit = canvas.variant("pmosHV", w="40u", l="1u", ng=2)
 n_unit = canvas.variant("nmosHV", w="40u", l="2u", ng=2)
 
-# p tail as four bias units, n tail as one device of 3.15 units
+# p tail as four bias units, n tail as one device of 3.24 units at twice their length
 p_tail_unit = canvas.variant("pmosHV", w="16u", l="4u", ng=4)
 p_tail_dummy = canvas.variant("pmosHV", w="8u", l="4u", ng=2)
-n_tail = canvas.variant("nmosHV", w="25.2u", l="4u", ng=6)
-n_tail_dummy = canvas.variant("nmosHV", w="8.4u", l="4u", ng=2)
+n_tail = canvas.variant("nmosHV", w="51.9u", l="8u", ng=6)
+n_tail_dummy = canvas.variant("nmosHV", w="17.3u", l="8u", ng=2)
 
 # ten units a pair device, twenty-two a Zener half
 PAIR = "ABBA" * 5

@@ -107,11 +107,11 @@ sources = [[source_dummy] + [{"A": source_a, "B": source_b, "C": source_c}[unit]
            + [source_dummy] for pattern in ("ABBACABBA", "BAABCBAAB") * 3]
 
 # n-pair loads, MD1 (A) with MD2 (B) and MD3 (C) with MD4 (D), mirrored about the row's centre
-load_a = mos("pmosHV", 10, 2, 2, "NP", "NP", "VDD")
-load_b = mos("pmosHV", 10.15, 2, 2, "PM", "NP", "VDD")
-load_c = mos("pmosHV", 10, 2, 2, "NM", "NM", "VDD")
-load_d = mos("pmosHV", 10.15, 2, 2, "PP", "NM", "VDD")
-load_dummy = dummy("pmosHV", 10, 2)
+load_a = mos("pmosHV", 7, 1.4, 2, "NP", "NP", "VDD")
+load_b = mos("pmosHV", 7.105, 1.4, 2, "PM", "NP", "VDD")
+load_c = mos("pmosHV", 7, 1.4, 2, "NM", "NM", "VDD")
+load_d = mos("pmosHV", 7.105, 1.4, 2, "PP", "NM", "VDD")
+load_dummy = dummy("pmosHV", 7, 1.4)
 loads = [load_dummy, load_a, load_b, load_b, load_a, load_c, load_d, load_d, load_c, load_dummy]
 
 # p bias stacks

@@ -37,13 +37,13 @@ T {14 kohm for 3 uA: with the bulk on VSS the pair drops UT ln K, plus a moderat
 C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1 w=1u l=53.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 20 230 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {VBN, one n load unit} 860 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MP3 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {VBN, one n load unit drawn four and nine times over at the same W/L, since it sets the n tail against the p tail} 860 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MP3 l=8u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l20 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 -270 0 1 {name=l21 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 -300 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN3 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN3 l=12u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l23 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 880 0 0 0 {name=l24 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 30 0 1 {name=l25 sig_type=std_logic lab=VSS}

@@ -55,8 +55,8 @@ C {lab_pin.sym} 620 570 0 1 {name=l25 sig_type=std_logic lab=NM}
 C {lab_pin.sym} 580 600 0 0 {name=l26 sig_type=std_logic lab=INM}
 C {lab_pin.sym} 620 630 0 1 {name=l27 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 620 600 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {n tail, 3.15 units, 9.5 uA for the n pair's lower slope factor, centred by the gm sweep over corners} -20 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MNT l=4u w=25.2u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {n tail, 3.24 units at twice their length for matching, 9.7 uA, centred on the open-loop gbw ratio over the corners} -20 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MNT l=8u w=51.9u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l29 sig_type=std_logic lab=TN}
 C {lab_pin.sym} -20 900 0 0 {name=l30 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 930 0 1 {name=l31 sig_type=std_logic lab=VSS}

@@ -39,24 +39,24 @@ C {lab_pin.sym} 320 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=VBS}
 C {lab_pin.sym} 320 30 0 1 {name=l15 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 320 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {n pair loads, mirrored crosswise into the bottom fold so the branches keep 12 uA} 560 -280 0 0 0.2 0.2 {}
+T {n pair loads, mirrored crosswise into the bottom fold so the branches keep 12 uA, at 1.4 um for a mirror pole twice as far out as at 2 um} 560 -280 0 0 0.2 0.2 {}
 T {outputs 1.5 % wide, centring the gbw ratio over the corners} 560 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MD1 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MD1 l=1.4u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l18 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 620 -170 0 1 {name=l19 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 620 -200 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MD2 l=2u w=40.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MD2 l=1.4u w=28.42u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -200 0 0 {name=l22 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 920 -170 0 1 {name=l23 sig_type=std_logic lab=PM}
 C {lab_pin.sym} 920 -200 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MD3 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MD3 l=1.4u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=l26 sig_type=std_logic lab=NM}
 C {lab_pin.sym} 1220 -170 0 1 {name=l27 sig_type=std_logic lab=NM}
 C {lab_pin.sym} 1220 -200 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=MD4 l=2u w=40.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=MD4 l=1.4u w=28.42u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 -200 0 0 {name=l30 sig_type=std_logic lab=NM}
 C {lab_pin.sym} 1520 -170 0 1 {name=l31 sig_type=std_logic lab=PP}
