@@ -107,7 +107,7 @@ comma := ,
 space := $(subst ,, )
 
 gm-sweep: netlist layout
-	signoff sim signoff/core.toml gmsweep -D gm_variants=all --schematic -j 3 \
+	signoff sim signoff/core.toml gmsweep -D gm_variants=all --schematic --samples 0 -j 3 \
 	  --corner $(subst $(space),$(comma),$(GM_CORNERS)) --out $(GM_FOLDER)
 	$(PYTHON) -m csa.post.gmsweep --table $(GM_FOLDER)/table.txt $(addprefix $(GM_FOLDER)/spec/gmsweep/,$(GM_CORNERS))
 	@mkdir -p doc

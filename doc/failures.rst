@@ -12,6 +12,21 @@ GBW ratio over the limit at tt
 GBW ratio spread at ss_cold
    The gm sweep (``make gm-sweep``) showed the 24 um n tail centred on tt alone. At ss_cold the nominal ratio was 1.260, and with the tail ratio 5 % low it reached 1.324, over the 1.30 limit. The optimum tail ratio moves with the slope factors, which differ most at the cold corner. The tail was widened to 25.2 um (3.15 bias units, 9.5 uA). The gm sweep's worst nominal ratio fell to 1.233 and its worst case over the Zener and tail excursions to 1.290 (tt, tail 5 % wide). The openloop bench's worst corner moved from ss_cold at 1.246 to ff_hot at 1.219.
 
+GBW ratio at the cold corners after layout
+   With all five amplifier cells extracted the openloop bench read a GBW ratio of 1.265 at ss_cold and 1.274 at ss_cold with bcs passives, and 20 mismatch samples at that crossing reached 1.303. The input stage alone read 1.218 at ss_cold in the gm sweep. Comparing the two sweeps point by point showed the cause: GBW per unit of gm was 1.043 where the p pair works alone and 0.98 to 0.99 wherever the n pair carries signal (ss_cold, extracted amplifier, 1.063 against 0.985 at tt). The n pair's current reaches the bottom fold through the load mirrors MD1 to MD4 (40/2 um in moderate inversion), whose pole near 10 MHz takes about 5 % off the n pair's share at the unity-gain frequency, and the extracted wiring on NP and NM takes another 1 to 2 %. The n tail had been set to make up for this at tt, so the DC balance and the GBW balance disagreed, and at ss_cold the p end set the highest GBW and the upper dip the lowest. The loads were shortened to 28/1.4 um at the same W/L, which moves the mirror pole about twice as far out. The openloop bench on the extracted amplifier then read 1.239 at ss_cold, 1.199 at tt, 1.213 at ss_hot and 1.180 at ff_hot (``signoff sim signoff/senseamp.toml openloop`` at four corners, commit ee829c6). The loads' flicker noise rises with their smaller area.
+
+Centring the n tail on the GBW alone
+   With the 40/2 um loads kept, widening the n tail to 52.8/8 um brought the extracted amplifier to 1.241 at ss_cold and 1.247 at ss_cold with bcs passives. The gm sweep of the input stage then read 1.263 at ss_hot, over the gm_ratio row's 1.26, because the tail was making up for the mirror's pole rather than balancing the pairs. The tail went back to 51.9/8 um once the loads were shortened.
+
+Deeper weak inversion of the p pair
+   The p pair's effective slope factor rises from 1.67 at ss_cold to 1.74 at ff_hot (a pair of 400/1 um at IC near 0.25), while the n pair's falls, so the balance of the two ends moves by about 9 % between the cold and hot corners. A p pair of 800/0.5 um with its Zener half to match halved that drift and read a GBW ratio of at most 1.228 on the extracted amplifier, but it lowered the pair's VSG by about 100 mV, and the headroom bench read −31 mV of pair margin at ff_hot against the 50 mV row. The p pair was left at 400/1 um.
+
+Mismatch of the tail ratio
+   A sensitivity run of the input stage with each device's threshold stepped by ±2 mV showed that the spread of the gm ratio came from the current ratio of the two tails, and mostly from the VBN diode MN3 (8/4 um, 1.24 mV of threshold sigma): 0.0128 of 0.0158 at tt, with the n tail MNT, the VBN source MP3 and the p tail next. MN3 was redrawn at 24/12 um and MP3 at 32/8 um, each at its old W/L so that VBN and every other line it feeds keep their voltage, and the n tail at 51.9/8 um. The threshold sigma of the first two falls by three and by two, and the estimate of the gm ratio's sigma at tt from the same sensitivities falls from 0.016 to 0.007.
+
+Gm sweep at tt with the long n tail
+   The first operating point of the gm sweep failed at tt with the 8 um n tail ("Transient op failed, timestep too small") under reltol=1e-7. At 1e-6 it converges, and the figures at the other three corners agree to five digits.
+
 Bias
 ----
 
@@ -52,7 +67,7 @@ GBW with the output pole alone
    The first model took gm_total over the Miller integrator with the output pole and the nulling zero alone, and read 12 to 21 % above the transistors' open loop. The summing stage's bottom mirror and the n pair's load mirror both put a pole near 8 MHz at tt, close to the 3 to 4 MHz crossing. With the fold pole and both mirror poles fitted from csa_opamp's transfer runs, the model bench reads at most 6.6 % (ff_hot) over the extracted core.
 
 Mismatch in two-copy sweeps
-   The model's gm and network sweeps first used two copies of the circuit, one for each sign of the input difference. Under mismatch each copy draws its own devices, so the difference between them was not a gm. Each sweep is now one circuit swept twice with the difference reversed. The gm sweep of signoff/core.toml (benches/gmsweep.py) still uses two copies, which holds only at nominal, where it runs.
+   The model's gm and network sweeps first used two copies of the circuit, one for each sign of the input difference. Under mismatch each copy draws its own devices, so the difference between them was not a gm. Each sweep is now one circuit swept twice with the difference reversed. The gm sweep of signoff/core.toml (benches/gmsweep.py) used two copies too until its mismatch row was added, and is now swept twice in the same way.
 
 Benches
 -------

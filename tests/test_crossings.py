@@ -159,7 +159,7 @@ def test_runner_plans_every_bench_at_every_crossing():
     finally:
         sys.path.pop(0)
     runs = runner.plan()
-    assert len({(run["crossing"], run["bench"]) for run in runs}) == len(runs) == 8 * 11 + 6 * 9 + 4
+    assert len({(run["crossing"], run["bench"]) for run in runs}) == len(runs) == 8 * 12 + 6 * 10 + 4
     assert all(json.dumps(run) for run in runs)
-    assert runner.REFERENCE_BENCHES == ("openloop", "headroom", "startup", "supply", "function", "offset",
+    assert runner.REFERENCE_BENCHES == ("openloop", "ends", "headroom", "startup", "supply", "function", "offset",
                                         "failsafe", "abort", "noise")
