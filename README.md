@@ -4,7 +4,7 @@ A rail-to-rail current-sense amplifier, hard IP for a power-management chip on I
 
     OUT = REF + 10·(INP − INN)
 
-from a 2.7 V to 3.6 V supply over −40 °C to 125 °C. The input stage is a weak-inversion constant-gm stage: complementary sg13_hv pairs share their tails through a diode-connected PMOS/NMOS Zener, which takes the spare current at mid-range and hands it to the surviving pair near either rail. The unity-gain bandwidth therefore stays within 30 % from rail to rail. The rest is plain: a beta-multiplier bias with start-up, a folded-cascode summing stage with cascoded mirrors, a class-AB output stage with Miller compensation into 10 pF and an rppd difference network for the gain of 10. The n pair's currents reach the summing stage's bottom fold through PMOS mirrors, so both summing branches, and with them the class-AB control, carry the same 12 µA at any common mode. A test mode ties both inputs to one of four ladder taps, so the offset can be read as the pairs hand over.
+from a 2.7 V to 3.6 V supply over −40 °C to 125 °C. The input stage is a weak-inversion constant-gm stage: complementary sg13_hv pairs share their tails through a diode-connected PMOS/NMOS Zener, which takes the spare current at mid-range and hands it to the surviving pair near either rail. The unity-gain bandwidth therefore stays within 30 % from rail to rail. The rest is plain: a beta-multiplier bias with start-up, a folded-cascode summing stage with cascoded mirrors, a class-AB output stage with Miller compensation into 10 pF and an rppd difference network for the gain of 10. The n pair's currents reach the summing stage's bottom fold through PMOS mirrors, so both summing branches, and with them the class-AB control, carry the same 12 µA at any common mode. Those mirrors are 1.4 µm long, so that their pole stays far enough above the unity-gain frequency for the n pair's share of the GBW to match its share of the gm, and the ratio of the two tail currents is set by long, large devices, since its mismatch moves the handover more than any other. A test mode ties both inputs to one of four ladder taps, so the offset can be read as the pairs hand over.
 
 The datasheet, `doc/datasheet.rst`, is the reference for integrating the IP: its pins, electrical characteristics over the corners, typical curves, the test procedure and application notes.
 
@@ -152,11 +152,11 @@ Ports of csa_top:
 
 Every cell on the amplifier's signal path, csa_bias, csa_gm, csa_summing, csa_output and csa_network, is drawn by one KLayout script a cell (`layout/CELL.py`), which places the kit's PCells one at a time and draws every wire itself, with helpers shared by all in `layout/draw.py`. `make layout` writes `build/gds/CELL.gds`, and every KLayout run has a temp folder of its own, because the kit's PCell library writes its modules to the temp folder under fixed names. CI builds the cells side by side with `make -j`, and `make layout-stress` runs ten side-by-side builds of every drawn cell (its last run wrote 50 of 50, each round of a cell the same size as the first). No GDS or extraction output is committed. The test-mode cells (csa_tgate, csa_ladder, csa_shifter, csa_interlock) are simulated from their schematics.
 
-In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
+In csa_gm each pair is an ABBA row of two-finger units with 20 µm fingers and a dummy at either end, and each Zener half is a row of the same units beside the pair it shares a tail with. The n tail is one six-finger device 8 µm long between dummies of its length. The p pair and the Zener PMOS share one n-well on TP, tied below, between and above their rows, apart from the p tail's VDD well. Every NMOS row has a substrate tie strip along it.
 
 In csa_summing the top sources MP7/MP8 are common-centroid over six rows, with their bias diode taking one unit in the middle of each. The mirror MN11/MN12 is common-centroid over four rows, with its degeneration resistors RS1/RS2 beside it between shorted dummies, and the replica's six series units beside those. The n-pair loads MD1 to MD4 are interdigitated and mirrored about the row's centre, the cascodes are interdigitated pairs, and the floating source sits beside the class-AB control it copies, each n device between it and its cascode. PMOS rows share one VDD well with ntap1 strips, ptap1 strips run between the NMOS rows, and every net is strapped on Metal2 to a Metal3 spine in a channel on the left, where the ports are labelled.
 
-In csa_bias the beta multiplier's pair MN1 : MN2 is common-centroid over five rows of two-finger units with 10 µm fingers, 10 of MN1 among 40 of MN2 with a dummy at each row end. Its mirror MP1/MP2 is an ABBA centre flanked by the VBN source MP3, and the next row mirrors the VCN source MP4 and the p-pair replica's source MP4B about its centre, all from the same 4 µm unit. R1 stands between two dummy units that are shorted to VSS, beside the divider RA/RB and R3, all as series units 1 µm wide on one foot line. The VBN diode, the VCP sink and the MN10 replica MNC share one n row, the VCP diode MP6 sits in the VDD well, and the p-pair replica MP5 has a well of its own on Q. The start-up (pull-up, release device and injector) is placed about 7 µm above the rest with its own substrate tie and well. Every net, inner ones too, is labelled on its Metal3 spine, so that the benches can probe them in the extracted cell.
+In csa_bias the beta multiplier's pair MN1 : MN2 is common-centroid over five rows of two-finger units with 10 µm fingers, 10 of MN1 among 40 of MN2 with a dummy at each row end. Its mirror MP1/MP2 is an ABBA centre flanked by the VBN source MP3, and the next row mirrors the VCN source MP4 and the p-pair replica's source MP4B about its centre, all from the same 4 µm unit. R1 stands between two dummy units that are shorted to VSS, beside the divider RA/RB and R3, all as series units 1 µm wide on one foot line. The VBN diode MN3 (six 4 µm fingers, 12 µm long) and its source MP3 (two four-finger units 8 µm long) are drawn at the unit's W/L but nine and four times its area, since they set the ratio of the input stage's tail currents. The VBN diode, the VCP sink and the MN10 replica MNC share one n row, the VCP diode MP6 sits in the VDD well, and the p-pair replica MP5 has a well of its own on Q. The start-up (pull-up, release device and injector) is placed about 7 µm above the rest with its own substrate tie and well. Every net, inner ones too, is labelled on its Metal3 spine, so that the benches can probe them in the extracted cell.
 
 In csa_output the p path lies left of a vertical axis and the n path is its mirror image on the right. MPO is a row of twelve two-finger units with 5 µm fingers between dummies in a VDD well over an ntap1 strip, and MNO a row of four such units between dummies above a ptap1 strip. Their sources run down on Metal1 to the tie strips, and every drain strip rises through six vias to one Metal2 band of 3.3 µm over both rows, which a Metal3 riser of 3 µm on the axis carries to the Miller capacitors. CCP and CCN are cap_cmim plates of 41 µm, and their bottom plates on Metal5 form one plate on OUT, whose 10 pF hides their capacitance to the substrate, so CP and CN see only the top plates. RZP and RZN lie along the axis below the capacitors, their CP and CN heads towards it, each joined by a via stack and a TopMetal1 strap to its top plate, and their far heads drop to the gate tracks of their rows. The capacitor's side is the constant MILLER at the top of the script.
 
@@ -221,7 +221,7 @@ The sequence bench leaves the sequencer's input pin buffer out of the clock path
 
 The ends bench shares its circuit with openloop through `benches/openloop.inc`, and its post (`csa.post.ends`) holds each point's operating point to its label as openloop's does, with OUT within 20 mV of the level asked for. It keeps the amplifier's inputs at the common modes of the open-loop rows, so two of its six points put INN outside the pins' range: with the inputs at 0.1 V and OUT at VDD − 0.1 V, INN sits (VDD − REF)/10 below 0 V (0.21 V at tt), and with the inputs at VDD − 0.1 V and OUT at 0.1 V about as far above VDD. They are kept as the input stage at the edge of its range with the output at the far rail. In use the shunt stays within 0 V to VDD, and where OUT sits at the opposite end the amplifier's inputs then stand at least 0.29 V from the rail at tt. At the four corners (`signoff sim signoff/senseamp.toml ends --corner tt,ss_cold,ss_hot,ff_hot -j 2` at commit 2a3ceb1) the lowest GBW with OUT at an end is 2.04 MHz at ss_hot, inputs at 0.1 V and OUT at VDD − 0.1 V, against the 2.42 MHz of the openloop row with OUT at REF, and the lowest DC gain 79.7 dB at ff_hot, inputs and OUT at 0.1 V, against 111.2 dB. Each corner took 15 s to 20 s, two corners at a time.
 
-The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well. Its result is in `doc/gmsweep.txt`, written by that target.
+The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. One circuit is swept twice, with the input difference reversed the second time, so that a mismatch sample is the same devices in both sweeps, and the row gm_ratio_mismatch holds the mean plus three sigma of 20 samples at ss_cold within 1.25, which is 1.30 less 4 %. The summing and output stages add 2.3 % to the input stage's ratio at ss_cold, where the open-loop GBW ratio has its least room (1.239 against the gm sweep's 1.212), and they added 3.9 % before the n-pair loads were shortened. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well, without the samples. Its result is in `doc/gmsweep.txt`, written by that target.
 
 The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_startup`) ramps VDD from 0 V in 1 µs into the extracted csa_bias alone, loaded by copies of the tail, bias and cascode devices that its lines drive in csa_gm and csa_summing (drain, source and bulk on the rail, which loads a line at least as much as the device does) and 20 fF of distribution on each line. It gives bias_settle, the slowest of the core current, VBP, VBN, VCP and VCN to settle within 1 % after VDD reaches 2.7 V, in about 10 s a corner. Both start-up benches read the injector's and the core branch's currents from sense copies driven by their nets' voltages, since the extracted cell renames its devices.
 
