@@ -127,7 +127,7 @@ Noise shares on the extracted network
    Once the main benches simulated the extracted csa_network, the noise bench stopped with "the network resistors make almost no noise", because it summed the network's resistors and gates by their schematic names, which the extraction replaces by numbers. The deck now writes its noise plot, and ``csa.post.noise`` sums every resistor and MOS under the network and the shunt gates by kind, with counts checked. At tt it reads 19.08 nV/rtHz for the network and 1.37 nV/rtHz for the gates, as the old deck did on the schematic.
 
 Network rejection blind to the drawn ratio
-   The network's row read the rejection at 50 kHz of a capacitance-only extraction with no mismatch, where the drawn network is exact at DC whatever the order of its units, so R1 moved from the middle of the array to the row ends would have passed unseen (design review of the amplifier with bias, output stage and network drawn, finding 33). The network_gradient bench now places each extracted unit on the drawing by following the arms' chains in the extraction, the schematic and the GDS, scales its body by sheet-resistance gradients of 0.5 % per 100 um in x, in y and radially, and judges the DC rejection in network_cmrr, while the 50 kHz figure keeps its bar as network_cmrr_50k. The drawn array reads the bench's 200 dB floor under all three gradients at the four corners. The planted fault with R1 at the row ends reads 70.5 dB under the x gradient, and 141.5 dB at 50 kHz against 138.8 dB for the drawn array, both at ss_hot (``signoff sim signoff/core.toml network_gradient network`` at commit 49bdfe3 and on a patched copy of it).
+   The network's row read the rejection at 50 kHz of a capacitance-only extraction with no mismatch, where the drawn network is exact at DC whatever the order of its units, so R1 moved from the middle of the array to the row ends would have passed unseen (fifth design review, item 3). The network_gradient bench now places each extracted unit on the drawing by following the arms' chains in the extraction, the schematic and the GDS, scales its body by sheet-resistance gradients of 0.5 % per 100 um in x, in y and radially, and judges the DC rejection in network_cmrr, while the 50 kHz figure keeps its bar as network_cmrr_50k. The drawn array reads the bench's 200 dB floor under all three gradients at the four corners. The planted fault with R1 at the row ends reads 70.5 dB under the x gradient, and 141.5 dB at 50 kHz against 138.8 dB for the drawn array, both at ss_hot (``signoff sim signoff/core.toml network_gradient network`` at commit 49bdfe3 and on a patched copy of it).
 
 Bias and output stage layout
 ----------------------------

@@ -196,3 +196,11 @@ def test_ratio_margin_without_a_nominal_run_fails(tmp_path):
                             "--openloop", "tt", str(folder), "2", str(table)])
     assert status == 1
     assert not table.exists()
+
+
+def test_mismatch_configuration_with_its_sample_row_judges_the_open_loop(tmp_path):
+    held = rows.read_rows("benches/mismatch.toml", root=str(ROOT))
+    samples = [mismatch.Sample(1, openloop(112, 3.3, 1.24), None), mismatch.Sample(2, openloop(112, 3.3, 1.31), None)]
+    lines = mismatch.openloop_lines(samples, held)
+    assert lines[1][-1] == "met"
+    assert lines[2][-1].startswith("MISSED gbw_ratio")

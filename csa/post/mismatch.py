@@ -86,7 +86,7 @@ def offset_lines(samples, rows):
 
 def openloop_lines(samples, rows):
     held = [row for row in rows if row.bench == "openloop" and not row.stretch and row.figure_name in OPENLOOP_FIGURES]
-    if sorted(row.figure_name for row in held) != sorted(OPENLOOP_FIGURES):
+    if {row.figure_name for row in held} != set(OPENLOOP_FIGURES):
         raise MeasurementError(f"the configuration's rows of bench openloop cover {[row.name for row in held]}")
     heading = ("sample",) + OPENLOOP_FIGURES + ("verdict",)
     lines = [heading]
