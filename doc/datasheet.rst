@@ -99,9 +99,9 @@ VDD from 2.7 V to 3.6 V, −40 °C to 125 °C, REF 1.2 V, OUT into 10 pF, unless
 
 .. include:: characteristics.rst
 
-The open-loop gain and the GBW are given with OUT at REF over the whole common-mode range (openloop bench), and with OUT at 0.1 V and at VDD − 0.1 V at common modes of 0.1 V, VDD/2 and VDD − 0.1 V (ends bench). The output stage leaves less gain as OUT nears either rail, so a full-scale sense current costs bandwidth. In ``signoff sim`` of the ends bench at commit 2a3ceb1 on the extracted amplifier, the lowest GBW with OUT at an end is 2.04 MHz at ss_hot (inputs at 0.1 V, OUT at VDD − 0.1 V), where the openloop row with OUT at REF reads 2.42 MHz, and the lowest DC gain is 79.7 dB at ff_hot (inputs and OUT at 0.1 V).
+The open-loop gain and the GBW are given with OUT at REF over the whole common-mode range (openloop bench), and with OUT at 0.1 V and at VDD − 0.1 V at common modes of 0.1 V, VDD/2 and VDD − 0.1 V (ends bench). The output stage leaves less gain as OUT nears either rail, so a full-scale sense current costs bandwidth. In the sign-off run at commit 55eb8b0 on the extracted amplifier, the lowest GBW with OUT at an end is 2.02 MHz at ss_hot (inputs at 0.1 V, OUT at VDD − 0.1 V), where the openloop row with OUT at REF reads 2.47 MHz, and the lowest DC gain is 81.3 dB at ff_hot (inputs and OUT at 0.1 V).
 
-The crossings between the corners (ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C and at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives, REF at 1.1 V and 1.3 V) are run by ``make crossings`` and listed in the generated table ``doc/crossings.txt``. Offset over 200 mismatch samples and the GBW ratio over 20 are run by ``make mismatch`` on the schematic and listed in ``doc/mismatch.txt``.
+The crossings between the corners (ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C and at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives, REF at 1.1 V and 1.3 V) are run by ``make crossings`` and listed in the generated table ``doc/crossings.txt``. Offset over 200 mismatch samples is run by ``make mismatch`` on the schematic, and the GBW ratio over 20 samples on the extracted amplifier at ss_cold and at ss_cold with bcs passives, where it has the least room. Its last run gives 1.217 to 1.265 at ss_cold and 1.219 to 1.261 with bcs passives, and the nominal ratio plus three sigma of the samples is 1.285 and 1.279, within the 1.30 limit (``doc/mismatch.txt``, netlists of commit ee829c6).
 
 Input current and drift
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -247,7 +247,7 @@ Start-up
 Layout
 ------
 
-Every cell on the signal path, csa_bias, csa_gm, csa_summing, csa_output and csa_network, is drawn by a KLayout script (``layout/CELL.py``) that places the kit's PCells one at a time, and is signed off by ``signoff run signoff/core.toml``: DRC with zero errors, an LVS match and capacitance extraction, with one row on each extracted cell (gm_ratio, fold_headroom, bias_settle and output_pm) and three on the network (network_cmrr, network_cmrr_50k and network_offset). The beta multiplier's 1:4 pair and its mirror are common-centroid with dummies, the input pairs are ABBA rows with dummies, the Zener halves sit beside the pairs they share a tail with, the top sources and the mirror are common-centroid, the output stage's p and n paths are mirror images with their Miller capacitors' bottom plates on OUT, and the network's two arms are interleaved in one rppd array about a common centroid. With every extracted rppd unit's body scaled at its drawn place by a sheet-resistance gradient of 0.5 % per 100 µm, in x, in y or radially, the network's DC common-mode rejection stays at the bench's 200 dB floor at the four corners (network_gradient bench, ``signoff sim`` at commit 49bdfe3, extracted layout). Its offset over 25 mismatch samples of the extracted network at tt has a sigma of 0.32 mV at VDD − 0.1 V of common mode (network_offset bench, ``signoff sim`` with 25 samples at commit 49bdfe3, extracted layout). Every figure in this datasheet marked "extracted amplifier" simulates those five cells from their extracted layouts, with estimated wire loads on the nets between them. The shunt, tie and tap gates, the ladder and the shifters are simulated from their schematics. The figures are rendered from the GDS by ``make layout-png``.
+Every cell on the signal path, csa_bias, csa_gm, csa_summing, csa_output and csa_network, is drawn by a KLayout script (``layout/CELL.py``) that places the kit's PCells one at a time, and is signed off by ``signoff run signoff/core.toml``: DRC with zero errors, an LVS match and capacitance extraction, with rows on each extracted cell (gm_ratio and gm_ratio_mismatch, fold_headroom, bias_settle and output_pm) and three on the network (network_cmrr, network_cmrr_50k and network_offset). The beta multiplier's 1:4 pair and its mirror are common-centroid with dummies, the input pairs are ABBA rows with dummies, the Zener halves sit beside the pairs they share a tail with, the top sources and the mirror are common-centroid, the output stage's p and n paths are mirror images with their Miller capacitors' bottom plates on OUT, and the network's two arms are interleaved in one rppd array about a common centroid. With every extracted rppd unit's body scaled at its drawn place by a sheet-resistance gradient of 0.5 % per 100 µm, in x, in y or radially, the network's DC common-mode rejection stays at the bench's 200 dB floor at the four corners (network_gradient bench, ``signoff sim`` at commit 49bdfe3, extracted layout). Its offset over 25 mismatch samples of the extracted network at tt has a sigma of 0.32 mV at VDD − 0.1 V of common mode (network_offset bench, ``signoff sim`` with 25 samples at commit 49bdfe3, extracted layout). Every figure in this datasheet marked "extracted amplifier" simulates those five cells from their extracted layouts, with estimated wire loads on the nets between them. The shunt, tie and tap gates, the ladder and the shifters are simulated from their schematics. The figures are rendered from the GDS by ``make layout-png``.
 
 The sign-off of the drawn cells in the run that made the electrical characteristics gives:
 

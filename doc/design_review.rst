@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, a second review added two cases on the test mode, and a third review read the schematic after it ran at four corners. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures name their bench and say whether they come from the schematic or the extracted amplifier (csa_bias, csa_gm, csa_summing, csa_output and csa_network drawn and extracted, the gates, the ladder and the shifters from their schematics). Unless a row names another run, they come from ``signoff run`` of ``signoff/senseamp.toml`` and ``signoff/core.toml`` in ``.ci/run`` on a clean clone at commit 6da39a1. Figures of ``make crossings`` come from its last run, made when csa_gm and csa_summing alone were drawn and before the fourth review's bench repairs, and say so.
+The plan was reviewed before design work began, a second review added two cases on the test mode, and a third review read the schematic after it ran at four corners. A fourth review read the signed-off design with its core drawn, and a fifth the amplifier with its bias, output stage and network drawn as well. Each finding is listed below with its failing case, its severity, the fix taken and the run that covers it. A run marked "not yet run" has no bench yet, and its part is on the pending list (``signoff/pending``). Figures name their bench and say whether they come from the schematic or the extracted amplifier (csa_bias, csa_gm, csa_summing, csa_output and csa_network drawn and extracted, the gates, the ladder and the shifters from their schematics). Unless a row names another run, they come from ``signoff run`` of ``signoff/senseamp.toml`` and ``signoff/core.toml`` in ``.ci/run`` on a clean clone at commit 6da39a1. Figures of ``make crossings`` come from its last run, made when csa_gm and csa_summing alone were drawn and before the fourth review's bench repairs, and say so.
 
 First review
 ------------
@@ -190,3 +190,38 @@ The signed-off design, with csa_gm and csa_summing drawn, was read in full (leaf
      - Run. failsafe at four corners: no switch conducts in normal mode or after VDDD is lost, gain error at most 0.039 % (ss_cold). abort at four corners: no overlap, at least 2.1 ns between one pair stopping and the other starting (tt). noise at four corners: every shifter output within 0.6 µV of its rail. Tests count a switch at 20 µA as on and one at 0.5 µA as off.
 
 The documents were read against the runs. The README's results table carried run times in its bench column and called the sequencer, the model and the flow unbuilt, this file quoted figures of earlier runs, and the datasheet's test-mode table left two cells empty. The README's and the datasheet's figures now name the run that made them, and a test renders the datasheet with docutils and fails on any message. ``make typical`` runs every bench at tt in one ``signoff sim`` call, so they share the cores.
+
+Fifth review
+------------
+
+The amplifier with csa_bias, csa_output and csa_network drawn was read (the three layout scripts, their extracted netlists, the decks and posts changed since the fourth review and the printed figures of a clean-clone CI run), and figures were recomputed from that run's raw files. openloop was rerun at the three crossings of process and passives, with 20 mismatch samples at the worst of them. Figures in the last column come from ``signoff sim`` on the extracted amplifier at commit ee829c6 unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - openloop holds OUT at REF at every point, so dc_gain, gbw and gbw_ratio are judged at one output level. The stability bench's follower, with OUT at the common mode, read 3.09, 4.43 and 3.22 MHz at 0.1 V, VDD/2 and VDD − 0.1 V at ff_hot, and its loop gain with OUT at 0.1 V was about 35 dB under mid-range.
+     - moderate
+     - A new bench, ends, shares openloop's circuit (``benches/openloop.inc``) and runs six points: OUT at 0.1 V and at VDD − 0.1 V, each with the amplifier's inputs at 0.1 V, VDD/2 and VDD − 0.1 V. Project rows gbw_out_low, gbw_out_high (at least 2 MHz) and dc_gain_out_low, dc_gain_out_high (at least 70 dB) hold them at every corner, and the datasheet gives GBW against output level. The locked rows still judge GBW against common mode with OUT at REF.
+     - Run. ends at four corners in the CI run on a clean clone at commit 55eb8b0: the lowest GBW is 2.16 MHz with OUT at 0.1 V and 2.02 MHz with OUT at VDD − 0.1 V (both at ss_hot, the latter with the inputs at 0.1 V), and the lowest DC gain 81.3 dB and 84.6 dB (ff_hot), against 2.47 MHz and 112.7 dB with OUT at REF.
+   * - 2
+     - The GBW ratio had no room for mismatch at the cold corners: 1.265 nominal at ss_cold on the extracted amplifier and 1.274 at ss_cold with bcs passives, where 20 mismatch samples read 1.241 to 1.303 (σ 0.0168), so about one part in twenty would miss the product's main figure.
+     - serious
+     - The n pair's load mirrors MD1 to MD4 (40/2 um) put a pole near 10 MHz on the n pair's path and took about 5 % off its share at the unity-gain frequency, so the tail had been centred on GBW against the DC balance of the pairs. The loads are now 28/1.4 um, at the same W/L, and the n tail 51.9/8 um. The spread came mostly from the ratio of the two tail currents, and most of that from the VBN diode MN3 (8/4 um): MN3 is now 24/12 um, its source MP3 32/8 um and the n tail twice as long, each at its old W/L. The gm sweep of signoff/core.toml is now one circuit swept twice with the input difference reversed, so that it holds under mismatch, and a new row gm_ratio_mismatch holds the input stage's mean plus three sigma over 20 samples at ss_cold within 1.25. The causes and the attempts that were dropped are in the failure notes.
+     - Run. openloop at four corners: 1.239 (ss_cold), 1.199 (tt), 1.213 (ss_hot), 1.180 (ff_hot). At the crossings of process and passives 1.239 (ss_cold_bcs), 1.185 (ss_hot_bcs), 1.200 (ff_hot_wcs). ``make mismatch``, 20 samples each: 1.217 to 1.265 at ss_cold (σ 0.0154, nominal plus 3σ 1.285) and 1.219 to 1.261 at ss_cold with bcs passives (σ 0.0135, nominal plus 3σ 1.279), so every sample and both bounds stay within 1.30 (``doc/mismatch.txt``). Three figures moved the wrong way with the change: bias_settle from 1.41 to 2.01 µs (the larger VBN diode), gbw_out_high from 2.04 to 2.02 MHz and the noise at ss_hot from 55.6 to 57.6 nV/√Hz (the shorter loads' flicker), all in the CI run at commit 55eb8b0. The larger tail devices did not narrow the spread much (σ 0.0168 before at the crossing), so the room comes from the recentred nominal. gmsweep over 20 samples at ss_cold: 1.207 to 1.217, σ 0.0028. ``make gm-sweep`` (``doc/gmsweep.txt``): nominal 1.212 (ss_cold) to 1.245 (ss_hot), at most 1.303 with the n tail 5 % wide (ss_hot). {CROSSINGS}
+   * - 3
+     - network_cmrr read 138.8 dB from a capacitance-only extraction with no samples. At DC the drawn network is exact, so the row could not see a ratio error in the drawing, and R1 moved from the centre slots to the row ends would have read the same.
+     - serious
+     - A command bench (``benches/network_gradient.py``) places each extracted rppd unit by its chain and position, matched between the extracted netlist, the schematic and the GDS, and scales it by a linear sheet-resistance gradient in x, one in y and a radial quadratic one, each 0.5 % per 100 um. network_cmrr now holds the worst DC rejection under the three gradients at three common modes, network_cmrr_50k keeps the old 50 kHz figure at the same 80 dB, and network_offset holds the sigma of AP − AM over 25 samples at tt within 1.0 mV, the network's and gates' share of the offset budget. A planted fault moves R1 from the array's centre to the row ends.
+     - Run. network_gradient at four corners on commit 49bdfe3: the drawn network reads the bench's 200 dB floor under every gradient, since each arm's R1 and R2 share a centroid and the n arm mirrors the p arm. network_offset: σ 0.323 mV over 25 samples. The planted fault ratio_ends reads 70.5 dB at every corner (x gradient), while its 50 kHz figure rises to 141.5 dB.
+   * - 4
+     - Lesser: ``make test`` on a fresh clone failed one test before ``make netlist``; the stability and headroom decks still called csa_bias undrawn; ``doc/crossings.txt`` and the datasheet's plots predated the three new layouts; csa_output's extraction had two floating nets at one nulling resistor's head; layout/csa_bias.py copied a row helper from layout/csa_summing.py; the noise bench judged mid-range only, while the model's records read more with the shunt at VDD; the datasheet lacked the inputs' current against common mode and the drift of offset and gain.
+     - minor
+     - The crossings test builds the netlists it reads. The decks take csa_bias from the configuration. The floating nets are the nulling resistors' bodies, which Magic extracts as nets of their own (every rppd body in the five cells does), carrying only about 3.8 fF to the substrate. The row helpers are one Channel class in ``layout/draw.py``, and both GDS files came out identical. The noise bench runs .noise with the shunt at 0 V, VDD/2 and VDD and gives the worst as input_nv. ``make drift`` writes ``doc/drift.rst`` with the inputs' current, the offset drift over 20 samples and the gain drift. ``make crossings`` and ``make plots`` were rerun on the new netlists.
+     - Run. ``make test`` in a fresh clone with an empty HOME before any build. noise in the CI run at commit 55eb8b0: the shunt at VDD reads the most at every corner, 57.6 nV/√Hz at ss_hot against 52.5 at VDD/2, and 44.8 at tt. ``make drift`` on the schematic: offset drift σ 0.81 to 0.97 µV/°C, gain drift −0.91 to 1.55 ppm/°C.

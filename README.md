@@ -27,23 +27,23 @@ The datasheet, `doc/datasheet.rst`, is the reference for integrating the IP: its
 
 ## Results
 
-Every figure below comes from `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at commit 6da39a1, unless the row says otherwise. That configuration simulates csa_bias, csa_gm, csa_summing, csa_output and csa_network from their extracted layouts (capacitance only) in every bench, with estimated wire loads on the nets between them and the gates, the ladder and the shifters from their schematics, so "extracted amplifier" below means exactly that. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
+Every figure below comes from `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at commit 55eb8b0, unless the row says otherwise. That configuration simulates csa_bias, csa_gm, csa_summing, csa_output and csa_network from their extracted layouts (capacitance only) in every bench, with estimated wire loads on the nets between them and the gates, the ladder and the shifters from their schematics, so "extracted amplifier" below means exactly that. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
-| dc_gain | ≥ 70 dB | 111.2 dB (121.7 at best) | ff_hot | extracted amplifier | openloop |
-| gbw | ≥ 2 MHz | 2.42 MHz (3.68 at best) | ss_hot | extracted amplifier | openloop |
-| gbw_ratio | ≤ 1.30 | 1.265 (1.188 at best) | ss_cold | extracted amplifier | openloop |
-| gbw_ratio_stretch | ≤ 1.20 | 1.265, unmet at three corners | ss_cold | extracted amplifier | openloop |
-| pm_low, pm_mid, pm_high | ≥ 55° | 77.8°, 66.8°, 70.4° | ff_hot, ff_hot, tt | extracted amplifier | stability |
-| offset_tap1 to offset_tap4 | σ ≤ 4 mV | 0.75, 0.69, 0.68, 0.81 mV | tt, 30 samples | extracted amplifier | offset |
-| startup | ≤ 5 µs | 1.93 µs | ss_cold | extracted amplifier | startup |
-| supply_current | ≤ 500 µA | 179 µA | tt | extracted amplifier | supply |
-| noise_stretch | ≤ 40 nV/√Hz | 55.6 nV/√Hz (40.1 at best), unmet, the largest over the shunt at 0 V, VDD/2 and VDD, from `signoff sim` at four corners at commit c483fc7 | ss_hot | extracted amplifier | noise |
+| dc_gain | ≥ 70 dB | 112.7 dB (122.4 at best) | ff_hot | extracted amplifier | openloop |
+| gbw | ≥ 2 MHz | 2.47 MHz (3.76 at best) | ss_hot | extracted amplifier | openloop |
+| gbw_ratio | ≤ 1.30 | 1.239 (1.180 at best) | ss_cold | extracted amplifier | openloop |
+| gbw_ratio_stretch | ≤ 1.20 | 1.239, unmet at ss_cold and ss_hot, met at tt (1.199) and ff_hot (1.180) | ss_cold | extracted amplifier | openloop |
+| pm_low, pm_mid, pm_high | ≥ 55° | 77.1°, 69.4°, 74.8° | ff_hot, ff_hot, ss_cold | extracted amplifier | stability |
+| offset_tap1 to offset_tap4 | σ ≤ 4 mV | 0.64, 0.53, 0.49, 0.79 mV | tt, 30 samples | extracted amplifier | offset |
+| startup | ≤ 5 µs | 1.91 µs | ss_hot | extracted amplifier | startup |
+| supply_current | ≤ 500 µA | 174 µA | tt | extracted amplifier | supply |
+| noise_stretch | ≤ 40 nV/√Hz | 57.6 nV/√Hz (41.6 at best), unmet, the largest over the shunt at 0 V, VDD/2 and VDD | ss_hot | extracted amplifier | noise |
 | function_typical | ≤ 0.5 % | 0.075 % | tt | extracted amplifier | function |
 | function | ≤ 1.5 % | 0.091 % | ss_cold | extracted amplifier | function |
 | test_sequence | 4 strobes | 4 | every corner | extracted amplifier, sequencer RTL in Icarus | sequence |
-| model_gbw | ≤ 10 % | 6.58 % (3.92 at best) | ff_hot | model against extracted amplifier | model |
+| model_gbw | ≤ 10 % | 4.55 % (3.68 at best) | ff_hot | model against extracted amplifier | model |
 | logic_bench | 0 failures | 0 of 611 checks | | RTL in Icarus | logic |
 | setup_slack | ≥ 0 ns | 15.30 ns | slow | routed sequencer | flow |
 | hold_slack | ≥ 0 ns | 0.125 ns | fast | routed sequencer | flow |
@@ -53,20 +53,20 @@ The project adds rows of its own for the headroom and quiescent current of the a
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
-| headroom | ≥ 50 mV | 60.7 mV (129.2 at tt) | ff_hot | extracted amplifier | headroom |
-| control_headroom | ≥ 50 mV | 190 mV | ss_cold | extracted amplifier | headroom |
-| output_iq_low | ≥ 40 µA | 54.2 µA | ss_cold | extracted amplifier | headroom |
-| output_iq_high | ≤ 200 µA | 160.4 µA | ff_hot | extracted amplifier | headroom |
-| dc_gain_out_low, dc_gain_out_high | ≥ 70 dB | 79.7 dB, 82.2 dB | ff_hot | extracted amplifier, `signoff sim` at commit 2a3ceb1 | ends |
-| gbw_out_low, gbw_out_high | ≥ 2 MHz | 2.11 MHz, 2.04 MHz | ss_hot | extracted amplifier, `signoff sim` at commit 2a3ceb1 | ends |
-| startup_slow_ramp | ≤ 5 µs | 1.17 µs after VDD reaches its final value on a 100 µs ramp | ss_cold | extracted amplifier | startup |
-| offset_test_node | ≤ 20 mV | 4.0 mV | tt, 30 samples | extracted amplifier | offset |
+| headroom | ≥ 50 mV | 60.7 mV (112.3 at best) | ff_hot | extracted amplifier | headroom |
+| control_headroom | ≥ 50 mV | 192 mV | ss_cold | extracted amplifier | headroom |
+| output_iq_low | ≥ 40 µA | 53.1 µA | ss_cold | extracted amplifier | headroom |
+| output_iq_high | ≤ 200 µA | 157.5 µA | ff_hot | extracted amplifier | headroom |
+| dc_gain_out_low, dc_gain_out_high | ≥ 70 dB | 81.3 dB, 84.6 dB | ff_hot | extracted amplifier | ends |
+| gbw_out_low, gbw_out_high | ≥ 2 MHz | 2.16 MHz, 2.02 MHz | ss_hot | extracted amplifier | ends |
+| startup_slow_ramp | ≤ 5 µs | 1.21 µs after VDD reaches its final value on a 100 µs ramp | ss_cold | extracted amplifier | startup |
+| offset_test_node | ≤ 20 mV | 2.4 mV | tt, 30 samples | extracted amplifier | offset |
 | offset_test_node_corners | ≤ 20 mV | 6.2 mV | ss_hot | extracted amplifier | offset |
 | sequence_test_node | ≤ 20 mV | 6.2 mV | ss_hot | extracted amplifier, sequencer RTL in Icarus | sequence |
 | sequence_reading | ≤ 0.4 mV | 0.00006 mV against the tap's DC reading after a 40 µs hold | ss_cold | extracted amplifier, sequencer RTL in Icarus | sequence |
 | sequence_flatness | ≤ 0.4 mV | 0.00001 mV within the strobe's own window | ss_cold | extracted amplifier, sequencer RTL in Icarus | sequence |
 | sequence_taps | 4 taps | 4 | every corner | extracted amplifier, sequencer RTL in Icarus | sequence |
-| model_gbw_ratio | ≤ 1.30 | 1.263 (1.144 at best) | ss_cold | model | model |
+| model_gbw_ratio | ≤ 1.30 | 1.216 (1.174 at best) | ss_cold | model | model |
 | shunt_gate_ron | ≤ 150 Ω | 134 Ω | ss_hot | schematic | tgate |
 | ladder_off | ≤ 1 µA | 0.006 µA | ff_hot | extracted amplifier | supply |
 | failsafe_gain | ≤ 1.5 % | 0.038 % | ss_cold | extracted amplifier | failsafe |
@@ -80,21 +80,22 @@ The project adds rows of its own for the headroom and quiescent current of the a
 |---|---|---|---|---|---|
 | drc | no violation | none in any of the five cells | | layout | |
 | lvs | match | 19 devices and 6 ports of csa_bias, 8 and 10 of csa_gm, 41 and 12 of csa_summing, 6 and 5 of csa_output, 48 and 8 of csa_network | | layout | |
-| gm_ratio | ≤ 1.26 | 1.240 (1.218 at best) | tt | extracted csa_gm | gmsweep |
-| fold_headroom | ≥ 50 mV | 60.7 mV (129.2 at tt) | ff_hot | extracted csa_summing | headroom |
-| bias_settle | ≤ 5 µs | 1.41 µs (0.57 at best) | tt | extracted csa_bias | bias_startup |
-| output_pm | ≥ 55° | 66.8° (74.2 at best) | ff_hot | extracted csa_output | stability |
-| network_cmrr | ≥ 80 dB | 200 dB, the bench's floor, under each of three gradients (`signoff sim` at commit 49bdfe3) | every corner | extracted csa_network, gradients applied | network_gradient |
+| gm_ratio | ≤ 1.26 | 1.245 (1.212 at best) | ss_hot | extracted csa_gm | gmsweep |
+| gm_ratio_mismatch | mean + 3σ ≤ 1.25 | 1.220 | ss_cold, 20 samples | extracted csa_gm | gmsweep |
+| fold_headroom | ≥ 50 mV | 70.7 mV (112.3 at best) | ff_hot | extracted csa_summing | headroom |
+| bias_settle | ≤ 5 µs | 2.01 µs (1.69 at best) | ss_hot | extracted csa_bias | bias_startup |
+| output_pm | ≥ 55° | 69.4° (76.3 at best) | ff_hot | extracted csa_output | stability |
+| network_cmrr | ≥ 80 dB | 200 dB, the bench's floor, under each of three gradients | every corner | extracted csa_network, gradients applied | network_gradient |
 | network_cmrr_50k | ≥ 80 dB | 138.8 dB (140.6 at best) | ss_hot | extracted csa_network | network |
-| network_offset | σ ≤ 1.0 mV | 0.32 mV (`signoff sim` at commit 49bdfe3) | tt, 25 samples | extracted csa_network | network_offset |
+| network_offset | σ ≤ 1.0 mV | 0.32 mV | tt, 25 samples | extracted csa_network | network_offset |
 
-Ten planted faults, each a patch in `tests/cases/faults/`, are caught by the same runs, each aimed at the shortest run that catches it. In `signoff/senseamp.toml`: the Miller capacitors drawn 118 µm square in the schematic and in csa_output's layout script, so the strobes read before the follower settles while each reading stays flat within its window (sequence_reading), the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (model_gbw_ratio, through the model), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap) and the sequencer's break cycle between taps removed (logic_bench). In `signoff/core.toml`: the same Zener fault (gm_ratio of the extracted csa_gm), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle), the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units) and each arm's R1 moved from the middle of csa_network's array to the row ends (network_cmrr).
+Nine planted faults, each a patch in `tests/cases/faults/` and eleven fault entries in all, are caught by the same runs, each aimed at the shortest run that catches it. In `signoff/senseamp.toml`: the Miller capacitors drawn 118 µm square in the schematic and in csa_output's layout script, so the strobes read before the follower settles while each reading stays flat within its window (sequence_reading), the Zener NMOS gate tied to its source in the schematic and in csa_gm's layout script (model_gbw_ratio, through the model), the ladder enable swapped (ladder_off, and offset_test_node_corners at every corner), the shifters' clear gated from VDD (failsafe_tap_loss), the interlock without its cross-coupling (abort_overlap) and the sequencer's break cycle between taps removed (logic_bench). In `signoff/core.toml`: the same Zener fault (gm_ratio of the extracted csa_gm), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle), the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units) and each arm's R1 moved from the middle of csa_network's array to the row ends (network_cmrr).
 
 Corners: tt (3.3 V, 27 °C, VDDD 1.2 V), ss_cold and ss_hot (2.7 V, −40 °C and 125 °C, passives wcs, VDDD 1.08 V), ff_hot (3.6 V, 125 °C, passives bcs, VDDD 1.32 V). The stretch rows gate nothing. Every row not met, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
 At 3.6 V the class-AB control's NMOS would stand at 2.3 V of VDS, where its impact-ionisation current gave the Miller nodes a negative conductance and the open-loop amplifier a right-half-plane pole near 30 Hz at 27 °C and below. That device and its replica are therefore cascoded from a bias stack of their own (see the failure notes and the third design review), and the crossing runs at 3.6 V read a phase margin of at least 64.2°.
 
-The noise bench reads the most with the shunt at VDD at every corner, 43.0 nV/√Hz at tt against 39.7 at 0 V and 40.5 at VDD/2 (`signoff sim` at four corners at commit c483fc7). There the n pair's current reaches the fold through the PMOS load mirrors MD1 to MD4, whose noise the p pair's path at 0 V does not have.
+The noise bench reads the most with the shunt at VDD at every corner, 44.8 nV/√Hz at tt against 39.1 at 0 V and 40.5 at VDD/2, and 57.6 at ss_hot (CI run at commit 55eb8b0). There the n pair's current reaches the fold through the PMOS load mirrors MD1 to MD4, whose noise the p pair's path at 0 V does not have.
 
 ## Use
 
@@ -103,7 +104,7 @@ Two commands, from a clone on a machine with the tools below:
     make typical     # builds the netlists and the layout, and runs every bench at tt, printing its figures
     make test        # installs the Python packages and runs the measurement tests
 
-`.ci/run` builds everything from source, the netlists and the drawn cells' GDS (side by side, with `make -j`), runs `make test`, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log whole, and prints `signoff/pending`. On a clean clone at commit 6da39a1 with an empty HOME and nothing else running on 8 cores, `.ci/run` took 31.7 minutes and 171.5 CPU-minutes (user 170.4 and system 1.1, as `time` prints them), against the aims of 30 minutes and 120 CPU-minutes, so `ci_time` stays in `signoff/pending`. Two more clean-clone runs, at commits e0a9d42 and 4446912, took 30.2 and 29.0 minutes and 168.4 and 154.3 CPU-minutes with the same verdicts, so the wall time sits about at its aim from run to run and the CPU time stays well over it. `signoff run signoff/core.toml` took about 4.5 minutes beside the other configuration. The benches of `signoff/senseamp.toml` took 17.2 minutes, bound by the openloop bench (8.3 minutes at tt, about 100 operating points each reached by gmin stepping), and its planted faults 13.6 minutes, bound by the slow-settling fault, which reruns the sequence bench at four corners with eight times the Miller capacitance. The offset bench's 34 runs (30 mismatch samples at tt and the four corners) take about a quarter of the CPU time.
+`.ci/run` builds everything from source, the netlists and the drawn cells' GDS (side by side, with `make -j`), runs `make test`, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log whole, and prints `signoff/pending`. On a clean clone at commit 55eb8b0 with an empty HOME and nothing else running on 8 cores, `.ci/run` took 28.1 minutes and 151.5 CPU-minutes (user 150.4 and system 1.1, as `time` prints them), with SIGNOFF PASS for both configurations, all 11 fault entries caught and 427 tests passed. That meets the aim of 30 minutes but not that of 120 CPU-minutes, so `ci_time` stays in `signoff/pending`. Earlier clean-clone runs took 31.7, 30.2 and 29.0 minutes and 171.5, 168.4 and 154.3 CPU-minutes (commits 6da39a1, e0a9d42 and 4446912), so the wall time sits about at its aim from run to run and the CPU time stays well over it. In the run at 55eb8b0, `signoff run signoff/core.toml` finished after about 8 minutes beside the other configuration, whose benches took 15.5 minutes and its seven planted faults 11.6 minutes. The openloop bench, with about 100 operating points a corner each reached by gmin stepping, the slow-settling fault, which reruns the sequence bench at four corners, and the offset bench's 34 runs still take most of the CPU time.
 
 `make layout-stress` builds every drawn cell ten times at once, each in a folder of its own, and fails unless every build writes its GDS and every round of a cell matches the first in size.
 
@@ -166,9 +167,9 @@ In csa_network the 44 rppd units of both arms stand in two rows of 22 at a 3 µm
 
 | cell | area | wiring capacitance | figure |
 |---|---|---|---|
-| csa_bias | 27 480 µm² | 1054 fF | ![csa_bias](doc/layout_csa_bias.png) |
-| csa_gm | 18 431 µm² | 1069 fF | ![csa_gm](doc/layout_csa_gm.png) |
-| csa_summing | 29 184 µm² | 1966 fF | ![csa_summing](doc/layout_csa_summing.png) |
+| csa_bias | 35 046 µm² | 1195 fF | ![csa_bias](doc/layout_csa_bias.png) |
+| csa_gm | 19 095 µm² | 1108 fF | ![csa_gm](doc/layout_csa_gm.png) |
+| csa_summing | 28 752 µm² | 1941 fF | ![csa_summing](doc/layout_csa_summing.png) |
 | csa_output | 5 317 µm² | 111 fF | ![csa_output](doc/layout_csa_output.png) |
 | csa_network | 8 704 µm² | 568 fF | ![csa_network](doc/layout_csa_network.png) |
 
@@ -176,13 +177,14 @@ The areas and wiring capacitances are from `signoff run signoff/core.toml`. The 
 
 | row | cell | bench | limit | result | worst corner |
 |---|---|---|---|---|---|
-| gm_ratio | csa_gm | gmsweep | ≤ 1.26 | 1.240 | tt |
-| fold_headroom | csa_summing | headroom | ≥ 50 mV | 60.7 mV | ff_hot |
-| bias_settle | csa_bias | bias_startup | ≤ 5 µs | 1.41 µs | tt |
-| output_pm | csa_output | stability | ≥ 55° | 66.8° | ff_hot |
-| network_cmrr | csa_network | network_gradient | ≥ 80 dB | 200 dB (`signoff sim` at commit 49bdfe3) | every corner |
+| gm_ratio | csa_gm | gmsweep | ≤ 1.26 | 1.245 | ss_hot |
+| gm_ratio_mismatch | csa_gm | gmsweep | mean + 3σ ≤ 1.25 | 1.220 | ss_cold, 20 samples |
+| fold_headroom | csa_summing | headroom | ≥ 50 mV | 70.7 mV | ff_hot |
+| bias_settle | csa_bias | bias_startup | ≤ 5 µs | 2.01 µs | ss_hot |
+| output_pm | csa_output | stability | ≥ 55° | 69.4° | ff_hot |
+| network_cmrr | csa_network | network_gradient | ≥ 80 dB | 200 dB | every corner |
 | network_cmrr_50k | csa_network | network | ≥ 80 dB | 138.8 dB | ss_hot |
-| network_offset | csa_network | network_offset | σ ≤ 1.0 mV | 0.32 mV (`signoff sim` at commit 49bdfe3) | tt, 25 samples |
+| network_offset | csa_network | network_offset | σ ≤ 1.0 mV | 0.32 mV | tt, 25 samples |
 
 Its planted faults are the n pair's substrate ties removed from csa_gm (DRC, LU.b on all 22 n-pair units), the Zener NMOS's gate tied to its source in the schematic and in csa_gm's layout script (gm_ratio, about 2.0 at every corner), the start-up injector cut in the schematic and in csa_bias's layout script (bias_settle, 23 µs at tt; at ff_hot the core starts by leakage alone in 2.4 µs) and each arm's R1 moved from the middle of csa_network's array to the row ends, the p arm's to the right and the n arm's to the left, with DRC and LVS still clean (network_cmrr, 70.5 dB at every corner). `signoff/senseamp.toml` simulates the five extracted cells in every bench. The nets between them carry estimated wire loads in the parent SPICE (20 fF on the bias lines, the amplifier's inputs and the network's outer nets, 10 fF between the amplifier's stages, 50 fF on OUT) until the macro is assembled.
 
@@ -219,7 +221,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 
 The sequence bench leaves the sequencer's input pin buffer out of the clock path and sets ngspice's `xtrtol` to 7, the time-step tolerance of every other bench, which ngspice otherwise drops to 1 for the whole circuit once any XSPICE device is present. At tt this took the bench from 7.7 to 2.5 minutes, and moved its figures by at most 2.5 nV (`signoff sim signoff/senseamp.toml sequence --corner tt` before and after; rail_mv, node_error_mv and the other readings agree to five digits). The abort, supply, failsafe, offset, startup and sequence benches take larger maximum time steps than before, at most 20 ns to 250 ns, where the edges set the step anyway. At tt their figures moved by at most 0.0002 % of gain error (failsafe) and 3 ns of settling (startup), and the offset samples agree to seven digits. The offset bench also takes a truncation-error factor (`trtol`) of 20 against the default 7, which drops a quarter of its steps at the control edges, where nothing is read, and moves its readings at tt by at most 0.2 nV.
 
-The ends bench shares its circuit with openloop through `benches/openloop.inc`, and its post (`csa.post.ends`) holds each point's operating point to its label as openloop's does, with OUT within 20 mV of the level asked for. It keeps the amplifier's inputs at the common modes of the open-loop rows, so two of its six points put INN outside the pins' range: with the inputs at 0.1 V and OUT at VDD − 0.1 V, INN sits (VDD − REF)/10 below 0 V (0.21 V at tt), and with the inputs at VDD − 0.1 V and OUT at 0.1 V about as far above VDD. They are kept as the input stage at the edge of its range with the output at the far rail. In use the shunt stays within 0 V to VDD, and where OUT sits at the opposite end the amplifier's inputs then stand at least 0.29 V from the rail at tt. At the four corners (`signoff sim signoff/senseamp.toml ends --corner tt,ss_cold,ss_hot,ff_hot -j 2` at commit 2a3ceb1) the lowest GBW with OUT at an end is 2.04 MHz at ss_hot, inputs at 0.1 V and OUT at VDD − 0.1 V, against the 2.42 MHz of the openloop row with OUT at REF, and the lowest DC gain 79.7 dB at ff_hot, inputs and OUT at 0.1 V, against 111.2 dB. Each corner took 15 s to 20 s, two corners at a time.
+The ends bench shares its circuit with openloop through `benches/openloop.inc`, and its post (`csa.post.ends`) holds each point's operating point to its label as openloop's does, with OUT within 20 mV of the level asked for. It keeps the amplifier's inputs at the common modes of the open-loop rows, so two of its six points put INN outside the pins' range: with the inputs at 0.1 V and OUT at VDD − 0.1 V, INN sits (VDD − REF)/10 below 0 V (0.21 V at tt), and with the inputs at VDD − 0.1 V and OUT at 0.1 V about as far above VDD. They are kept as the input stage at the edge of its range with the output at the far rail. In use the shunt stays within 0 V to VDD, and where OUT sits at the opposite end the amplifier's inputs then stand at least 0.29 V from the rail at tt. In the CI run at commit 55eb8b0 the lowest GBW with OUT at an end is 2.02 MHz at ss_hot, inputs at 0.1 V and OUT at VDD − 0.1 V, against the 2.47 MHz of the openloop row with OUT at REF, and the lowest DC gain 81.3 dB at ff_hot, inputs and OUT at 0.1 V, against 112.7 dB. The GBW with OUT at VDD − 0.1 V keeps 1 % of room at ss_hot. Each corner took 15 s to 20 s, two corners at a time (`signoff sim` at commit 2a3ceb1).
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. One circuit is swept twice, with the input difference reversed the second time, so that a mismatch sample is the same devices in both sweeps, and the row gm_ratio_mismatch holds the mean plus three sigma of 20 samples at ss_cold within 1.25, which is 1.30 less 4 %. The summing and output stages add 2.3 % to the input stage's ratio at ss_cold, where the open-loop GBW ratio has its least room (1.239 against the gm sweep's 1.212), and they added 3.9 % before the n-pair loads were shortened. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well, without the samples. Its result is in `doc/gmsweep.txt`, written by that target.
 
@@ -227,7 +229,7 @@ The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_st
 
 `make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 884 figures to their rows with 2 missed, both on the 100 µs ramp: the startup row's figure, counted from VDD reaching 2.7 V, reads 18.2 µs at tt and 18.6 µs at ff_hot, because the bias follows VDD until the ramp ends. That row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 2.0 µs over every crossing. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the class-AB control's at least 177 mV (ss_cold with bcs passives), the GBW ratio at most 1.272 (ss_cold with bcs passives), the GBW at least 2.60 MHz (ff_hot with wcs passives) and the phase margin at least 62.8° (ss_cold with bcs passives). At 3.6 V the lowest phase margin is 64.2° (ff at −40 °C). That run was made before csa_bias, csa_output and csa_network were drawn and before the bench repairs of the fourth design review, on csa_gm and csa_summing extracted, and has not been repeated since, so `doc/crossings.txt` speaks for that design.
 
-`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) at tt and the openloop bench with OPENLOOP_SAMPLES (default 20) at tt and at ss_cold, where the GBW ratio has its least margin, all on the schematic, and writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, and every open-loop sample against the dc_gain, gbw and gbw_ratio rows. Its last run, at commit 097db62 with the five drawn cells' schematics, gives an offset sigma of 0.72, 0.66, 0.66 and 0.83 mV at the four taps, GBW ratios from 1.231 to 1.282 over the tt samples and from 1.232 to 1.270 over the ss_cold samples (1.252 at nominal on the schematic, 1.265 on the extracted amplifier), with no sample outside its rows.
+`make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) at tt on the schematic, as the specification's offset rows are a schematic mismatch run, and the openloop bench with OPENLOOP_SAMPLES (default 20) on the extracted amplifier at ss_cold and at ss_cold with bcs passives, where the GBW ratio has its least room (`benches/mismatch.toml` adds the sample row there). It writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, every open-loop sample against the dc_gain, gbw and gbw_ratio rows, and for each corner the nominal GBW ratio plus three sigma of the samples against 1.30. OFFSET_SAMPLES=0 leaves the offset out, and the table says so. Its last run, `make mismatch OFFSET_SAMPLES=0` on the netlists of commit ee829c6 (the two open-loop runs one after the other on 8 cores, 37 minutes), gives GBW ratios from 1.217 to 1.265 over the ss_cold samples (nominal 1.239, σ 0.0154, nominal plus 3σ 1.285) and from 1.219 to 1.261 at ss_cold with bcs passives (nominal 1.239, σ 0.0135, 1.279), with no sample outside its rows. The offset's 200 samples were not rerun in that run. Their last run, at commit 097db62 on the schematic before the tail devices were enlarged and the n-pair loads shortened, gave a sigma of 0.72, 0.66, 0.66 and 0.83 mV at the four taps, and the 30 samples of the CI run give the figures in the results table above.
 
 `make plots` draws the datasheet's figures into `doc/plots` with `csa/plots.py`. It runs the openloop, stability, function and startup benches and `benches/noise_spectrum.sp` (the noise bench's circuit, .noise from 10 Hz to 1 MHz, added by `benches/plots.toml`) afresh at tt, ss_cold, ss_hot and ff_hot on the netlists of `signoff/senseamp.toml`, and reads the offset samples that `make mismatch` left, without rerunning them; it stops if they are missing. The figures are GBW against common mode with 1.30 times the lowest GBW of each corner, the phase margins at the three common modes, the follower's loop gain at tt, the gain error against the shunt's common mode, the offset at each tap, the input-referred noise spectrum and the start-up waveforms, each with its limits from the rows and a title naming the netlists that were simulated. The layout figures come from `make layout-png`, which `make plots` runs first. The figures in `doc/plots` were last drawn when csa_gm and csa_summing alone were drawn, and have not been redrawn since csa_bias, csa_output and csa_network were.
 
