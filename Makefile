@@ -147,6 +147,22 @@ mismatch: deps netlist layout
 	  $(foreach corner,$(OPENLOOP_CORNERS),--openloop $(corner) $(MISMATCH_FOLDER)/openloop_$(corner) $(OPENLOOP_SAMPLES)) \
 	  $(MISMATCH_TABLE)
 
+# input current, offset drift and gain drift from DC sweeps of csa_top at -40, 27 and 125 C, outside CI:
+# DRIFT_SAMPLES mismatch samples at tt, and tt, ss and ff at their supplies without mismatch, all on the schematic.
+# A run that fails is listed in the table, so signoff sim may exit non-zero here.
+DRIFT_SAMPLES ?= 20
+DRIFT_JOBS ?= 2
+DRIFT_FOLDER := build/drift
+
+drift: deps netlist layout
+	@mkdir -p $(DRIFT_FOLDER) doc
+	-signoff sim benches/drift.toml drift --schematic --corner tt --samples $(DRIFT_SAMPLES) -j $(DRIFT_JOBS) \
+	  --out $(DRIFT_FOLDER)/samples > $(DRIFT_FOLDER)/samples.log 2>&1
+	-signoff sim benches/drift.toml drift --schematic --corner tt,ss_2v7,ff_3v6 -j $(DRIFT_JOBS) \
+	  --out $(DRIFT_FOLDER)/processes > $(DRIFT_FOLDER)/processes.log 2>&1
+	$(PYTHON) -m csa.drift --command "make drift at commit $$(git describe --always --dirty)" --samples $(DRIFT_FOLDER)/samples $(DRIFT_SAMPLES) \
+	  --processes $(DRIFT_FOLDER)/processes doc/drift.rst
+
 # datasheet figures in doc/plots, drawn by csa/plots.py from fresh runs of the benches at four corners and
 # from the samples that make mismatch left, which this target does not rerun. A missed row still leaves its
 # raw files, so the exit status of signoff sim is ignored and csa/plots.py fails on any file missing.
