@@ -243,7 +243,8 @@ def gbw_figure(path, series, ratio_limit, netlist):
     axes.set_xlabel("common mode (V)")
     axes.set_ylabel("GBW (MHz)")
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncols=2)
+    # below the axes, since every corner's curve crosses the plot from end to end
+    figure.legend(fontsize=7, ncols=5, loc="outside lower center")
     save(figure, path)
 
 

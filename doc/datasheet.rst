@@ -113,7 +113,7 @@ The input current and the temperature drifts come from ``make drift``, which swe
 Typical curves
 --------------
 
-The figures are drawn by ``make plots`` (``csa/plots.py``) from fresh runs of the benches at the four corners on the netlists named in each title, and from the samples of ``make mismatch``.
+The figures are drawn by ``make plots`` (``csa/plots.py``) from fresh runs of the benches at the four corners on the netlists named in each title (those of commit 55eb8b0), and from the 30 offset samples of the sign-off run at commit 55eb8b0.
 
 .. figure:: plots/gbw_common_mode.png
 
@@ -133,7 +133,7 @@ The figures are drawn by ``make plots`` (``csa/plots.py``) from fresh runs of th
 
 .. figure:: plots/offset_taps.png
 
-   Offset at each test tap over 200 mismatch samples (schematic).
+   Offset at each test tap over the 30 mismatch samples of the sign-off run (extracted amplifier).
 
 .. figure:: plots/noise_spectrum.png
 

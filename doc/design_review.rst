@@ -224,4 +224,4 @@ The amplifier with csa_bias, csa_output and csa_network drawn was read (the thre
      - Lesser: ``make test`` on a fresh clone failed one test before ``make netlist``; the stability and headroom decks still called csa_bias undrawn; ``doc/crossings.txt`` and the datasheet's plots predated the three new layouts; csa_output's extraction had two floating nets at one nulling resistor's head; layout/csa_bias.py copied a row helper from layout/csa_summing.py; the noise bench judged mid-range only, while the model's records read more with the shunt at VDD; the datasheet lacked the inputs' current against common mode and the drift of offset and gain.
      - minor
      - The crossings test builds the netlists it reads. The decks take csa_bias from the configuration. The floating nets are the nulling resistors' bodies, which Magic extracts as nets of their own (every rppd body in the five cells does), carrying only about 3.8 fF to the substrate. The row helpers are one Channel class in ``layout/draw.py``, and both GDS files came out identical. The noise bench runs .noise with the shunt at 0 V, VDD/2 and VDD and gives the worst as input_nv. ``make drift`` writes ``doc/drift.rst`` with the inputs' current, the offset drift over 20 samples and the gain drift. ``make crossings`` and ``make plots`` were rerun on the new netlists.
-     - Run. ``make test`` in a fresh clone with an empty HOME before any build. noise in the CI run at commit 55eb8b0: the shunt at VDD reads the most at every corner, 57.6 nV/√Hz at ss_hot against 52.5 at VDD/2, and 44.8 at tt. ``make drift`` on the schematic: offset drift σ 0.81 to 0.97 µV/°C, gain drift −0.91 to 1.55 ppm/°C.
+     - Run. ``make test`` in a fresh clone with an empty HOME before any build. noise in the CI run at commit 55eb8b0: the shunt at VDD reads the most at every corner, 57.6 nV/√Hz at ss_hot against 52.5 at VDD/2, and 44.8 at tt. ``make drift`` on the schematic at commit 3a78f4a: offset drift σ 0.76 to 0.90 µV/°C over the three common modes, gain drift −0.91 to 1.53 ppm/°C.

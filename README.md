@@ -231,7 +231,7 @@ The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_st
 
 `make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) at tt on the schematic, as the specification's offset rows are a schematic mismatch run, and the openloop bench with OPENLOOP_SAMPLES (default 20) on the extracted amplifier at ss_cold and at ss_cold with bcs passives, where the GBW ratio has its least room (`benches/mismatch.toml` adds the sample row there). It writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, every open-loop sample against the dc_gain, gbw and gbw_ratio rows, and for each corner the nominal GBW ratio plus three sigma of the samples against 1.30. OFFSET_SAMPLES=0 leaves the offset out, and the table says so. Its last run, `make mismatch OFFSET_SAMPLES=0` on the netlists of commit ee829c6 (the two open-loop runs one after the other on 8 cores, 37 minutes), gives GBW ratios from 1.217 to 1.265 over the ss_cold samples (nominal 1.239, σ 0.0154, nominal plus 3σ 1.285) and from 1.219 to 1.261 at ss_cold with bcs passives (nominal 1.239, σ 0.0135, 1.279), with no sample outside its rows. The offset's 200 samples were not rerun in that run. Their last run, at commit 097db62 on the schematic before the tail devices were enlarged and the n-pair loads shortened, gave a sigma of 0.72, 0.66, 0.66 and 0.83 mV at the four taps, and the 30 samples of the CI run give the figures in the results table above.
 
-`make plots` draws the datasheet's figures into `doc/plots` with `csa/plots.py`. It runs the openloop, stability, function and startup benches and `benches/noise_spectrum.sp` (the noise bench's circuit, .noise from 10 Hz to 1 MHz, added by `benches/plots.toml`) afresh at tt, ss_cold, ss_hot and ff_hot on the netlists of `signoff/senseamp.toml`, and reads the offset samples that `make mismatch` left, without rerunning them; it stops if they are missing. The figures are GBW against common mode with 1.30 times the lowest GBW of each corner, the phase margins at the three common modes, the follower's loop gain at tt, the gain error against the shunt's common mode, the offset at each tap, the input-referred noise spectrum and the start-up waveforms, each with its limits from the rows and a title naming the netlists that were simulated. The layout figures come from `make layout-png`, which `make plots` runs first. The figures in `doc/plots` were last drawn when csa_gm and csa_summing alone were drawn, and have not been redrawn since csa_bias, csa_output and csa_network were.
+`make plots` draws the datasheet's figures into `doc/plots` with `csa/plots.py`. It runs the openloop, stability, function and startup benches and `benches/noise_spectrum.sp` (the noise bench's circuit, .noise from 10 Hz to 1 MHz, added by `benches/plots.toml`) afresh at tt, ss_cold, ss_hot and ff_hot on the netlists of `signoff/senseamp.toml`, and reads the offset samples that `make mismatch` left, without rerunning them; it stops if they are missing. The figures are GBW against common mode with 1.30 times the lowest GBW of each corner, the phase margins at the three common modes, the follower's loop gain at tt, the gain error against the shunt's common mode, the offset at each tap, the input-referred noise spectrum and the start-up waveforms, each with its limits from the rows and a title naming the netlists that were simulated. The layout figures come from `make layout-png`, which `make plots` runs first. PLOT_OFFSET names another offset run, such as the 30 samples that a sign-off run leaves in `build/signoff/senseamp`, with OFFSET_SAMPLES its count. The figures in `doc/plots` were last drawn by `make plots PLOT_JOBS=2 PLOT_OFFSET=<clone>/build/signoff/senseamp OFFSET_SAMPLES=30` on the netlists of commit 55eb8b0, with all five amplifier cells extracted and the offset taken from the 30 samples of the CI run at commit 55eb8b0, in 21 minutes (41 CPU-minutes) beside `make crossings`.
 
 ## Model
 
@@ -239,7 +239,7 @@ The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_st
 
 `make records` uses the model for the records too long for CI, written as generated tables in `doc/records/`: the offset reading against the shunt's common mode in 10 mV steps (nominal on the extracted core, sigma over RECORD_SAMPLES mismatch samples of the schematic), the gain error over the full shunt range and the input noise spectrum from 10 Hz to 1 MHz, each at the four corners. Its tables were last written when csa_gm and csa_summing alone were drawn, and have not been rewritten since.
 
-`make drift` gives the datasheet's input current and temperature drifts from `benches/drift.sp` (configuration `benches/drift.toml`, measured by `csa.post.drift`) on the schematic netlists. It sweeps csa_top in normal mode, the shunt's common mode on INN from 0 V to VDD in steps of VDD/32 with INP at −50 mV, 0, +50 mV and +100 mV from it, each pin through an ammeter, at −40 °C, 27 °C and 125 °C in one run, so that a mismatch sample keeps its one draw at all three. Each sweep steps from point to point, because a fresh operating point with the shunt at VDD failed for 12 of 20 mismatch samples. The target runs DRIFT_SAMPLES mismatch samples (default 20) at tt, and tt, ss at 2.7 V with wcs passives and ff at 3.6 V with bcs passives without mismatch, DRIFT_JOBS at a time (default 2). `csa.drift` then writes `doc/drift.rst`, which the datasheet includes: the current into INP and INN at the four corners, the drift of the offset (OUT − REF)/11 with both inputs on one level over the samples, and the drift of the gain between −50 mV and +100 mV, both from the −40 °C and 125 °C points, with any run that failed listed. Its last run, at commit fc3e1ec, took 1.8 minutes (3.1 CPU-minutes). The inputs draw −11.9 µA to 23.7 µA over the four corners, the offset drifts by a sigma of 0.97 µV/°C (largest 1.98 µV/°C of 20 samples) and the gain by −0.91 to 1.55 ppm/°C.
+`make drift` gives the datasheet's input current and temperature drifts from `benches/drift.sp` (configuration `benches/drift.toml`, measured by `csa.post.drift`) on the schematic netlists. It sweeps csa_top in normal mode, the shunt's common mode on INN from 0 V to VDD in steps of VDD/32 with INP at −50 mV, 0, +50 mV and +100 mV from it, each pin through an ammeter, at −40 °C, 27 °C and 125 °C in one run, so that a mismatch sample keeps its one draw at all three. Each sweep steps from point to point, because a fresh operating point with the shunt at VDD failed for 12 of 20 mismatch samples. The target runs DRIFT_SAMPLES mismatch samples (default 20) at tt, and tt, ss at 2.7 V with wcs passives and ff at 3.6 V with bcs passives without mismatch, DRIFT_JOBS at a time (default 2). `csa.drift` then writes `doc/drift.rst`, which the datasheet includes: the current into INP and INN at the four corners, the drift of the offset (OUT − REF)/11 with both inputs on one level over the samples, and the drift of the gain between −50 mV and +100 mV, both from the −40 °C and 125 °C points, with any run that failed listed. Its last run, at commit 3a78f4a, took about 2 minutes beside `make crossings`, and the one before it, at commit fc3e1ec, 1.8 minutes (3.1 CPU-minutes). The inputs draw −11.9 µA to 23.7 µA over the four corners, the offset drifts by a sigma of at most 0.90 µV/°C (largest 2.01 µV/°C of 20 samples) and the gain by −0.91 to 1.53 ppm/°C.
 
 ## Documents
 
