@@ -214,7 +214,7 @@ The amplifier with csa_bias, csa_output and csa_network drawn was read (the thre
      - The GBW ratio had no room for mismatch at the cold corners: 1.265 nominal at ss_cold on the extracted amplifier and 1.274 at ss_cold with bcs passives, where 20 mismatch samples read 1.241 to 1.303 (σ 0.0168), so about one part in twenty would miss the product's main figure.
      - serious
      - The n pair's load mirrors MD1 to MD4 (40/2 um) put a pole near 10 MHz on the n pair's path and took about 5 % off its share at the unity-gain frequency, so the tail had been centred on GBW against the DC balance of the pairs. The loads are now 28/1.4 um, at the same W/L, and the n tail 51.9/8 um. The spread came mostly from the ratio of the two tail currents, and most of that from the VBN diode MN3 (8/4 um): MN3 is now 24/12 um, its source MP3 32/8 um and the n tail twice as long, each at its old W/L. The gm sweep of signoff/core.toml is now one circuit swept twice with the input difference reversed, so that it holds under mismatch, and a new row gm_ratio_mismatch holds the input stage's mean plus three sigma over 20 samples at ss_cold within 1.25. The causes and the attempts that were dropped are in the failure notes.
-     - Run. openloop at four corners: 1.239 (ss_cold), 1.199 (tt), 1.213 (ss_hot), 1.180 (ff_hot). At the crossings of process and passives 1.239 (ss_cold_bcs), 1.185 (ss_hot_bcs), 1.200 (ff_hot_wcs). ``make mismatch``, 20 samples each: 1.217 to 1.265 at ss_cold (σ 0.0154, nominal plus 3σ 1.285) and 1.219 to 1.261 at ss_cold with bcs passives (σ 0.0135, nominal plus 3σ 1.279), so every sample and both bounds stay within 1.30 (``doc/mismatch.txt``). Three figures moved the wrong way with the change: bias_settle from 1.41 to 2.01 µs (the larger VBN diode), gbw_out_high from 2.04 to 2.02 MHz and the noise at ss_hot from 55.6 to 57.6 nV/√Hz (the shorter loads' flicker), all in the CI run at commit 55eb8b0. The larger tail devices did not narrow the spread much (σ 0.0168 before at the crossing), so the room comes from the recentred nominal. gmsweep over 20 samples at ss_cold: 1.207 to 1.217, σ 0.0028. ``make gm-sweep`` (``doc/gmsweep.txt``): nominal 1.212 (ss_cold) to 1.245 (ss_hot), at most 1.303 with the n tail 5 % wide (ss_hot). {CROSSINGS}
+     - Run. openloop at four corners: 1.239 (ss_cold), 1.199 (tt), 1.213 (ss_hot), 1.180 (ff_hot). At the crossings of process and passives 1.239 (ss_cold_bcs), 1.185 (ss_hot_bcs), 1.200 (ff_hot_wcs). ``make mismatch``, 20 samples each: 1.217 to 1.265 at ss_cold (σ 0.0154, nominal plus 3σ 1.285) and 1.219 to 1.261 at ss_cold with bcs passives (σ 0.0135, nominal plus 3σ 1.279), so every sample and both bounds stay within 1.30 (``doc/mismatch.txt``). Three figures moved the wrong way with the change: bias_settle from 1.41 to 2.01 µs (the larger VBN diode), gbw_out_high from 2.04 to 2.02 MHz and the noise at ss_hot from 55.6 to 57.6 nV/√Hz (the shorter loads' flicker), all in the CI run at commit 55eb8b0. The larger tail devices did not narrow the spread much (σ 0.0168 before at the crossing), so the room comes from the recentred nominal. gmsweep over 20 samples at ss_cold: 1.207 to 1.217, σ 0.0028. ``make gm-sweep`` (``doc/gmsweep.txt``): nominal 1.212 (ss_cold) to 1.245 (ss_hot), at most 1.303 with the n tail 5 % wide (ss_hot). ``make crossings`` on the same netlists: 1211 figures, the GBW ratio at most 1.240 (ss_cold with REF at 1.3 V). Four are missed or failed: the two known startup figures on a 100 µs ramp, gbw_out_high at 1.97 MHz at ff_hot with wcs passives, and a failsafe run at ff, 3.6 V, −40 °C that stopped on its time step. The last two are not mended and are listed in the README and the failure notes.
    * - 3
      - network_cmrr read 138.8 dB from a capacitance-only extraction with no samples. At DC the drawn network is exact, so the row could not see a ratio error in the drawing, and R1 moved from the centre slots to the row ends would have read the same.
      - serious

@@ -159,5 +159,11 @@ Sequence bench time step
 Operating points with the extracted bias
    With csa_bias drawn, the openloop bench at ss_cold failed source stepping at every common mode and reached each operating point only by ngspice's transient fallback, about 17 s a point. The run passed the 30-minute limit, and at 2.35 V the fallback failed too, so the deck wrote the 2.30 V response again under the new label, which the openloop post now refuses. The model's decks, which refuse a transient fallback, stopped for the same reason at tt and ss_cold. The schematic bias converged by source stepping, which the decks used alone because it was quicker than gmin stepping with that bias. With gmin stepping back (``.options noopiter`` only), every point converges by dynamic gmin stepping at all four corners, and openloop and model together take 8.8 minutes on eight runs at once.
 
+GBW with OUT at the top end at ff_hot with wcs passives
+   ``make crossings`` on the netlists of commit 55eb8b0 read gbw_out_high at 1.97 MHz at ff_hot with wcs passives, against the project row's 2 MHz, with the amplifier's inputs at 0.1 V and OUT at VDD − 0.1 V. The wcs passives raise R and C, which set the GBW, and the output stage leaves less gain with OUT near the top rail. At the four sign-off corners the row reads at least 2.02 MHz (ss_hot). Not mended yet. The crossing is listed here and in the README.
+
+Failsafe run at ff, 3.6 V, −40 °C
+   The same ``make crossings`` run stopped the failsafe bench at ff, 3.6 V and −40 °C with a time step too small at VBP, 0.5 us into VDDD's fall during tap 4, so that crossing gave no figure. The previous crossings run, made before csa_bias, csa_output and csa_network were drawn, ran it through, and the four sign-off corners run through in CI. Not mended yet.
+
 CI time
    The aim is 30 minutes of wall time on 8 cores and 120 CPU-minutes for the whole ``.ci/run``. The first clean-clone run with the core drawn took 41.5 minutes, bound by the sequence bench (about 11 minutes a corner) and by the Zener gate fault, which reran the openloop bench at four corners. The second attempt cut the sequence bench to about 3 minutes a corner (see "Sequence bench time step"), aimed the Zener gate fault at the gm sweep of the extracted csa_gm, the start-up fault at the bias cell's own start-up bench, took larger time steps in the abort, supply, failsafe, offset, startup and sequence benches, and ran the two configurations side by side. With csa_bias, csa_output and csa_network drawn as well, the clean-clone run of 6da39a1 took 31.7 minutes and 171.5 CPU-minutes, so the aim is still missed and stays in the pending list. The openloop bench, about 100 gmin-stepped operating points a corner, takes 8.3 minutes at tt and bounds the benches, the slow-settling fault bounds the faults, and the offset bench's 34 transients of the whole circuit take a quarter of the CPU time. Reaching 120 CPU-minutes needs the offset samples from operating points rather than transients, which the shifters' latches made fragile before, or fewer open-loop points; neither was tried here.

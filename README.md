@@ -227,7 +227,7 @@ The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa
 
 The bias_startup bench (`benches/bias_startup.sp`, measured by `csa.post.bias_startup`) ramps VDD from 0 V in 1 µs into the extracted csa_bias alone, loaded by copies of the tail, bias and cascode devices that its lines drive in csa_gm and csa_summing (drain, source and bulk on the rail, which loads a line at least as much as the device does) and 20 fF of distribution on each line. It gives bias_settle, the slowest of the core current, VBP, VBN, VCP and VCN to settle within 1 % after VDD reaches 2.7 V, in about 10 s a corner. Both start-up benches read the injector's and the core branch's currents from sense copies driven by their nets' voltages, since the extracted cell renames its devices.
 
-`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run holds 884 figures to their rows with 2 missed, both on the 100 µs ramp: the startup row's figure, counted from VDD reaching 2.7 V, reads 18.2 µs at tt and 18.6 µs at ff_hot, because the bias follows VDD until the ramp ends. That row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 2.0 µs over every crossing. Elsewhere the headroom is at least 60.3 mV (ff at 2.7 V), the class-AB control's at least 177 mV (ss_cold with bcs passives), the GBW ratio at most 1.272 (ss_cold with bcs passives), the GBW at least 2.60 MHz (ff_hot with wcs passives) and the phase margin at least 62.8° (ss_cold with bcs passives). At 3.6 V the lowest phase margin is 64.2° (ff at −40 °C). That run was made before csa_bias, csa_output and csa_network were drawn and before the bench repairs of the fourth design review, on csa_gm and csa_summing extracted, and has not been repeated since, so `doc/crossings.txt` speaks for that design.
+`make crossings` runs each bench above once at the crossings that the specification's ranges allow beyond the four corners: ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C, ff at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives (`benches/crossings.toml`), REF at 1.1 V and 1.3 V at tt, ss_cold and ff_hot, and the startup bench on a 100 µs VDD ramp at the four corners. It runs JOBS benches at a time (default 3) and writes `doc/crossings.txt`, where every figure is held to its row and a run that failed is listed as such. Its last run, `make crossings JOBS=5` on the netlists of commit 55eb8b0 with all five amplifier cells extracted (47 minutes, 228 CPU-minutes, beside `make plots`), holds 1211 figures to their rows with 4 missed or failed. Two are the known misses on the 100 µs ramp: the startup row's figure, counted from VDD reaching 2.7 V, reads 18.3 µs at tt and 25.0 µs at ff_hot, because the bias follows VDD until the ramp ends. That row is defined on a 1 µs ramp, and the project row startup_slow_ramp, counted from the end of the ramp, reads at most 1.8 µs over every crossing. The other two are new and not mended. The project row gbw_out_high reads 1.97 MHz at ff_hot with wcs passives, against 2 MHz, with the inputs at 0.1 V and OUT at VDD − 0.1 V: the wcs passives lower the GBW by R and C, and the output stage's gain near the top rail lowers it further. The failsafe bench stopped at ff, 3.6 V and −40 °C with a time step too small at VBP 0.5 µs into VDDD's fall during tap 4, so that case gave no figure. Both are in the failure notes. Elsewhere the GBW ratio is at most 1.240 (ss_cold with REF at 1.3 V), the GBW at least 2.65 MHz (ff_hot with wcs passives), the headroom at least 55.5 mV (ff_hot with wcs passives), the class-AB control's at least 179 mV (ss_cold with bcs passives), the phase margin at least 67.4° (ss_cold with bcs passives) and 68.6° at 3.6 V (ff at −40 °C), the open-loop gain at least 112.5 dB and the gain error at most 0.114 % (ss_cold with REF at 1.1 V).
 
 `make mismatch` runs the offset bench with OFFSET_SAMPLES mismatch samples (default 200) at tt on the schematic, as the specification's offset rows are a schematic mismatch run, and the openloop bench with OPENLOOP_SAMPLES (default 20) on the extracted amplifier at ss_cold and at ss_cold with bcs passives, where the GBW ratio has its least room (`benches/mismatch.toml` adds the sample row there). It writes `doc/mismatch.txt`: the offset's mean and sigma at each tap against its row, every open-loop sample against the dc_gain, gbw and gbw_ratio rows, and for each corner the nominal GBW ratio plus three sigma of the samples against 1.30. OFFSET_SAMPLES=0 leaves the offset out, and the table says so. Its last run, `make mismatch OFFSET_SAMPLES=0` on the netlists of commit ee829c6 (the two open-loop runs one after the other on 8 cores, 37 minutes), gives GBW ratios from 1.217 to 1.265 over the ss_cold samples (nominal 1.239, σ 0.0154, nominal plus 3σ 1.285) and from 1.219 to 1.261 at ss_cold with bcs passives (nominal 1.239, σ 0.0135, 1.279), with no sample outside its rows. The offset's 200 samples were not rerun in that run. Their last run, at commit 097db62 on the schematic before the tail devices were enlarged and the n-pair loads shortened, gave a sigma of 0.72, 0.66, 0.66 and 0.83 mV at the four taps, and the 30 samples of the CI run give the figures in the results table above.
 
