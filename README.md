@@ -27,7 +27,7 @@ The datasheet, `doc/datasheet.rst`, is the reference for integrating the IP: its
 
 ## Results
 
-Every figure below comes from `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at commit 55eb8b0, unless the row says otherwise. That configuration simulates csa_bias, csa_gm, csa_summing, csa_output and csa_network from their extracted layouts (capacitance only) in every bench, with estimated wire loads on the nets between them and the gates, the ladder and the shifters from their schematics, so "extracted amplifier" below means exactly that. signoff's printout and its `spec/values.csv` label these rows "on the schematic" or `schematic`, apparently because the gates, the ladder and the shifters stay schematics; the run folders' netlists show the five cells extracted. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
+Every figure below comes from `signoff run -v signoff/senseamp.toml` in `.ci/run` on a clean clone at commit 55eb8b0, unless the row says otherwise. That configuration simulates csa_bias, csa_gm, csa_summing, csa_output and csa_network from their extracted layouts (capacitance only) in every bench, with estimated wire loads on the nets between them and the gates, the ladder and the shifters from their schematics, so "extracted amplifier" below means exactly that. signoff's printout and its `spec/values.csv` label these rows "on the schematic" (`schematic`), while the netlists in the run folders hold the five cells extracted and only the gates, the ladder and the shifters as schematics. The offset rows are a mismatch run of 30 fixed-seed samples at tt on the same netlists.
 
 | row | limit | result | worst corner | from | bench |
 |---|---|---|---|---|---|
