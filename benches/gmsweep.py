@@ -1,9 +1,9 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+import ngspice_run
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -94,14 +94,7 @@ def variant_netlist(source, text, factors):
 
 
 def simulate(deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    problems = [line for line in text.splitlines()
-                if re.match(r"\s*(error|fatal)\b", line, re.I) or "too small" in line or "aborted" in line]
-    if done.returncode != 0:
-        problems.append(f"exit code {done.returncode}")
+    text, problems = ngspice_run.run(deck)
     holds = [float(value) for value in re.findall(r"^hold(?:_minus)?\s*=\s*(\S+)", text, re.M)]
     if len(holds) != 2:
         problems.append("the servo's holding error was not printed")
@@ -114,10 +107,7 @@ def simulate(deck):
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"gmsweep: {name} is not set; run this bench through signoff")
-    return value
+    return ngspice_run.environment("gmsweep", name)
 
 
 def main(arguments):

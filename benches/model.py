@@ -1,11 +1,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import ngspice_run
 
 # the gm sweeps' inputs differ by +2 half and by -2 half
 HALF = 1e-3
@@ -263,25 +264,15 @@ end
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"model: {name} is not set; run this bench through signoff")
-    return value
+    return ngspice_run.environment("model", name)
 
 
 def simulate(deck, outputs):
     """The log of one ngspice run, and its problems: errors, a bad exit, a raw file it did not write."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    problems = [line.strip() for line in text.splitlines()
-                if re.match(r"\s*(error|fatal)\b", line, re.I) or "too small" in line or "aborted" in line]
+    text, problems = ngspice_run.run(deck)
     # a failed operating point silently becomes a transient one, which leaves the servo's filter at zero
     if "Transient op" in text:
         problems.append("an operating point converged only by the transient fallback")
-    if done.returncode != 0:
-        problems.append(f"exit code {done.returncode}")
     for name in outputs:
         raw = deck.parent / name
         if not raw.exists() or raw.stat().st_mtime < deck.stat().st_mtime:

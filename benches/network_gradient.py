@@ -1,9 +1,9 @@
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+import ngspice_run
 
 # python3 benches/network_gradient.py puts benches/ on the path, not the project's root
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,10 +65,7 @@ end
 
 
 def environment(name):
-    found = os.environ.get(name)
-    if not found:
-        sys.exit(f"network_gradient: {name} is not set; run this bench through signoff")
-    return found
+    return ngspice_run.environment("network_gradient", name)
 
 
 def levels(vdd):
@@ -132,14 +129,9 @@ def main(arguments):
 
         deck = folder / "network_gradient.sp"
         deck.write_text(deck_text(corner, header, text, vdd, ref, factors))
-        log = folder / "network_gradient.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        output = log.read_text()
-        problems = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-        if done.returncode != 0 or problems:
-            raise MeasurementError(f"ngspice failed on {deck.name} (exit {done.returncode}): "
-                                   + "; ".join(problems[:3]))
+        output, problems = ngspice_run.run(deck)
+        if problems:
+            raise MeasurementError(f"ngspice failed on {deck.name}: " + "; ".join(problems[:3]))
         worst = network.worst_rejections(network.results(output), [gradient.name for gradient in GRADIENTS],
                                          levels(vdd), DIFFERENTIAL_GAIN, GAIN_TOLERANCE)
     except (MeasurementError, OSError) as error:
