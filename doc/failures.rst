@@ -147,6 +147,12 @@ Stability bench in the core configuration
 Sign-off runs
 -------------
 
+Start-up fault patch after the row helpers moved
+   When the row, tie and block helpers of layout/csa_bias.py moved into layout/draw.py, the planted start-up fault's patch no longer applied to the script, so its [[fault]] entry could not have been built. ``git apply --check`` on every patch in tests/cases/faults found it before a sign-off run. The patch was made again against the new script, and on a patched copy bias_settle reads 23.2 us at tt, caught as before.
+
+Mismatch table with a sample row
+   ``make mismatch`` first stopped after its open-loop samples, because the table's post required exactly one row on each open-loop figure, and benches/mismatch.toml adds a sample row on gbw_ratio beside the binding one. The post now asks that each figure have a row, and holds a sample to every row on it.
+
 Two KLayout builds side by side
    A clean-clone CI run ended in SIGNOFF FAIL when two planted faults built the layout at the same time, and two ``make layout`` builds side by side failed 2 times in 16. The kit's PCell library writes its preprocessed modules to the system temp folder under fixed names and deletes them after loading, so one run read a file the other had removed. Every KLayout run now gets a temp folder of its own, CI builds the drawn cells with ``make -j``, and ``make layout-stress`` runs ten side-by-side builds of every drawn cell.
 
