@@ -99,7 +99,7 @@ VDD from 2.7 V to 3.6 V, −40 °C to 125 °C, REF 1.2 V, OUT into 10 pF, unless
 
 .. include:: characteristics.rst
 
-The open-loop gain and the GBW are given with OUT at REF over the whole common-mode range (openloop bench), and with OUT at 0.1 V and at VDD − 0.1 V at common modes of 0.1 V, VDD/2 and VDD − 0.1 V (ends bench). The output stage leaves less gain as OUT nears either rail, so a full-scale sense current costs bandwidth. In the sign-off run at commit 55eb8b0 on the extracted amplifier, the lowest GBW with OUT at an end is 2.02 MHz at ss_hot (inputs at 0.1 V, OUT at VDD − 0.1 V), where the openloop row with OUT at REF reads 2.47 MHz, and the lowest DC gain is 81.3 dB at ff_hot (inputs and OUT at 0.1 V).
+The open-loop gain and the GBW are given with OUT at REF over the whole common-mode range (openloop bench), and with OUT at 0.1 V and at VDD − 0.1 V at common modes of 0.1 V, VDD/2 and VDD − 0.1 V (ends bench). The output stage leaves less gain as OUT nears either rail, so a full-scale sense current costs bandwidth. In the sign-off run at commit 55eb8b0 on the extracted amplifier, the lowest GBW with OUT at an end at those three common modes is 2.02 MHz at ss_hot (inputs at 0.1 V, OUT at VDD − 0.1 V), where the openloop row with OUT at REF reads 2.47 MHz, and the lowest DC gain is 81.3 dB at ff_hot (inputs and OUT at 0.1 V). With OUT at an end and the amplifier's inputs inside a handover region, as at a full-scale sense with the shunt near a rail, the GBW falls below 2 MHz at ss_hot and at ss, 125 °C and 3.6 V. The 2 MHz floor holds with OUT at REF.
 
 The crossings between the corners (ss at 3.6 V and −40 °C, ff at 2.7 V and 125 °C and at 3.6 V and −40 °C, tt at 2.7 V and 3.6 V, each process corner with the other end's passives, REF at 1.1 V and 1.3 V) are run by ``make crossings`` and listed in the generated table ``doc/crossings.txt``. Offset over 200 mismatch samples is run by ``make mismatch`` on the schematic, and the GBW ratio over 20 samples on the extracted amplifier at ss_cold and at ss_cold with bcs passives, where it has the least room. Its last run gives 1.217 to 1.265 at ss_cold and 1.219 to 1.261 with bcs passives, and the nominal ratio plus three sigma of the samples is 1.285 and 1.279, within the 1.30 limit (``doc/mismatch.txt``, netlists of commit ee829c6).
 
@@ -236,7 +236,7 @@ REF
    REF returns the non-inverting arm's R2, which carries (V_CM − V_REF)/110 kΩ, at most about 23 µA with the shunt at 3.6 V and REF at 1.1 V. Drive it from a source of 10 Ω or less that can sink and source that current. A resistance r in series with REF drops the arm's current across itself, which reaches OUT in full, and unbalances the arms by r/100 kΩ. Every bench drives REF through 10 Ω.
 
 ADC load
-   OUT is stable into 10 pF at every corner, as the phase margins above show. A sampling ADC's kick-back was not simulated. It should settle within the 2 MHz closed-loop bandwidth, or OUT should be buffered by an RC that keeps the load near 10 pF.
+   OUT is stable into 10 pF at every corner, as the phase margins above show. A sampling ADC's kick-back was not simulated. It should settle within the closed-loop bandwidth at the gain of 10, about a tenth of the GBW, or OUT should be buffered by an RC that keeps the load near 10 pF.
 
 VDDD absent
    Each level shifter's bleeder holds its output at 0 while VDDD is absent, which is normal mode, and the amplifier works on VDD alone. The failsafe bench powers VDD with VDDD absent, steps VDDD off and back to its low end, and removes it in the middle of a test with every line high. No tie or tap gate is left on, and the gain error with VDDD off is in the table above (failsafe_gain).
