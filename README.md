@@ -221,7 +221,7 @@ Each bench is a plain ngspice deck in `benches/`. Control lines are driven throu
 
 The sequence bench leaves the sequencer's input pin buffer out of the clock path and sets ngspice's `xtrtol` to 7, the time-step tolerance of every other bench, which ngspice otherwise drops to 1 for the whole circuit once any XSPICE device is present. At tt this took the bench from 7.7 to 2.5 minutes, and moved its figures by at most 2.5 nV (`signoff sim signoff/senseamp.toml sequence --corner tt` before and after; rail_mv, node_error_mv and the other readings agree to five digits). The abort, supply, failsafe, offset, startup and sequence benches take larger maximum time steps than before, at most 20 ns to 250 ns, where the edges set the step anyway. At tt their figures moved by at most 0.0002 % of gain error (failsafe) and 3 ns of settling (startup), and the offset samples agree to seven digits. The offset bench also takes a truncation-error factor (`trtol`) of 20 against the default 7, which drops a quarter of its steps at the control edges, where nothing is read, and moves its readings at tt by at most 0.2 nV.
 
-The ends bench shares its circuit with openloop through `benches/openloop.inc`, and its post (`csa.post.ends`) holds each point's operating point to its label as openloop's does, with OUT within 20 mV of the level asked for. It keeps the amplifier's inputs at the common modes of the open-loop rows, so two of its six points put INN outside the pins' range: with the inputs at 0.1 V and OUT at VDD − 0.1 V, INN sits (VDD − REF)/10 below 0 V (0.21 V at tt), and with the inputs at VDD − 0.1 V and OUT at 0.1 V about as far above VDD. They are kept as the input stage at the edge of its range with the output at the far rail. In use the shunt stays within 0 V to VDD, and where OUT sits at the opposite end the amplifier's inputs then stand at least 0.29 V from the rail at tt. In the CI run at commit 55eb8b0 the lowest GBW with OUT at an end at those three common modes is 2.02 MHz at ss_hot, inputs at 0.1 V and OUT at VDD − 0.1 V, against the 2.47 MHz of the openloop row with OUT at REF, and the lowest DC gain 81.3 dB at ff_hot, inputs and OUT at 0.1 V, against 112.7 dB. At those three common modes the GBW with OUT at VDD − 0.1 V keeps 1 % of room at ss_hot. With OUT at an end and the amplifier's inputs inside a handover region, as at a full-scale sense with the shunt near a rail, the GBW falls below 2 MHz at ss_hot and at ss, 125 °C and 3.6 V. The 2 MHz floor holds with OUT at REF. Each corner took 15 s to 20 s, two corners at a time (`signoff sim` at commit 2a3ceb1).
+The ends bench shares its circuit with openloop through `benches/openloop.inc`, and its post (`csa.post.ends`) holds each point's operating point to its label as openloop's does, with OUT within 20 mV of the level asked for. It keeps the amplifier's inputs at the common modes of the open-loop rows, so two of its six points put INN outside the pins' range: with the inputs at 0.1 V and OUT at VDD − 0.1 V, INN sits (VDD − REF)/10 below 0 V (0.21 V at tt), and with the inputs at VDD − 0.1 V and OUT at 0.1 V about as far above VDD. They are kept as the input stage at the edge of its range with the output at the far rail. In use the shunt stays within 0 V to VDD, and where OUT sits at the opposite end the amplifier's inputs then stand at least 0.29 V from the rail at tt. In the CI run at commit 55eb8b0 the lowest GBW with OUT at an end at the bench's three common modes (0.1 V, VDD/2 and VDD − 0.1 V) is 2.02 MHz at ss_hot, inputs at 0.1 V and OUT at VDD − 0.1 V, against the 2.47 MHz of the openloop row with OUT at REF, and the lowest DC gain 81.3 dB at ff_hot, inputs and OUT at 0.1 V, against 112.7 dB. At those three common modes the GBW with OUT at VDD − 0.1 V keeps 1 % of room at ss_hot. With OUT at an end and the amplifier's inputs inside a handover region, as at a full-scale sense with the shunt near a rail, the GBW falls below 2 MHz at ss_hot and at ss, 125 °C and 3.6 V. The 2 MHz floor holds with OUT at REF. Each corner took 15 s to 20 s, two corners at a time (`signoff sim` at commit 2a3ceb1).
 
 The gmsweep bench of `signoff/core.toml` (`benches/gmsweep.py`, measured by `csa.post.gmsweep`) runs a DC gm(Vcm) sweep of the extracted csa_gm into the summing stage and gives gm_ratio, largest over smallest gm from 0.1 V to VDD − 0.1 V. One circuit is swept twice, with the input difference reversed the second time, so that a mismatch sample is the same devices in both sweeps, and the row gm_ratio_mismatch holds the mean plus three sigma of 20 samples at ss_cold within 1.25, which is 1.30 less 4 %. The summing and output stages add 2.3 % to the input stage's ratio at ss_cold, where the open-loop GBW ratio has its least room (1.239 against the gm sweep's 1.212), and they added 3.9 % before the n-pair loads were shortened. `make gm-sweep` runs it on the schematic at the four corners with the Zener width ±10 % and the n tail ratio ±5 % as well, without the samples. Its result is in `doc/gmsweep.txt`, written by that target.
 
