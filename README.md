@@ -104,7 +104,7 @@ Two commands, from a clone on a machine with the tools below:
     make typical     # builds the netlists and the layout, and runs every bench at tt, printing its figures
     make test        # installs the Python packages and runs the measurement tests
 
-`.ci/run` builds everything from source, the netlists and the drawn cells' GDS (side by side, with `make -j`), runs `make test`, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log whole, and prints `signoff/pending`. On a clean clone at commit 55eb8b0 with an empty HOME and nothing else running on 8 cores, `.ci/run` took 28.1 minutes and 151.5 CPU-minutes (user 150.4 and system 1.1, as `time` prints them), with SIGNOFF PASS for both configurations, all 11 fault entries caught and 427 tests passed. A second clean-clone run, at commit 64225e9 after the command benches took one shared ngspice runner, passed the same way in 29.3 minutes and 156.0 CPU-minutes (user 154.9, system 1.1), and `make test` run first on a fresh clone with an empty HOME passed its 427 tests. That meets the aim of 30 minutes but not that of 120 CPU-minutes, so `ci_time` stays in `signoff/pending`. Earlier clean-clone runs took 31.7, 30.2 and 29.0 minutes and 171.5, 168.4 and 154.3 CPU-minutes (commits 6da39a1, e0a9d42 and 4446912), so the wall time sits about at its aim from run to run and the CPU time stays well over it. In the run at 55eb8b0, `signoff run signoff/core.toml` finished after about 8 minutes beside the other configuration, whose benches took 15.5 minutes and its seven planted faults 11.6 minutes. The openloop bench, with about 100 operating points a corner each reached by gmin stepping, the slow-settling fault, which reruns the sequence bench at four corners, and the offset bench's 34 runs still take most of the CPU time.
+`.ci/run` builds everything from source, the netlists and the drawn cells' GDS (side by side, with `make -j`), runs `make test`, then `signoff run` on every configuration in `signoff/` side by side, prints each run's log whole, and prints `signoff/pending`. On a clean clone at commit 55eb8b0 with an empty HOME and nothing else running on 8 cores, `.ci/run` took 28.1 minutes and 151.5 CPU-minutes (user 150.4 and system 1.1, as `time` prints them), with SIGNOFF PASS for both configurations, all 11 fault entries caught and 427 tests passed. A second clean-clone run, at commit 64225e9 after the command benches took one shared ngspice runner, passed the same way in 29.3 minutes and 156.0 CPU-minutes (user 154.9, system 1.1), and `make test` run first on a fresh clone with an empty HOME passed its 427 tests. Two later clean-clone runs, at commits cc4d691 and 70729ad, which changed documents only, passed the same way in 30.6 and 31.1 minutes and 167.6 and 164.3 CPU-minutes. Neither the 30-minute aim nor the 120 CPU-minute aim is met from run to run, so `ci_time` stays in `signoff/pending`. Earlier clean-clone runs took 31.7, 30.2 and 29.0 minutes and 171.5, 168.4 and 154.3 CPU-minutes (commits 6da39a1, e0a9d42 and 4446912), so the wall time sits about at its aim and the CPU time stays well over it. In the run at 55eb8b0, `signoff run signoff/core.toml` finished after about 8 minutes beside the other configuration, whose benches took 15.5 minutes and its seven planted faults 11.6 minutes. The openloop bench, with about 100 operating points a corner each reached by gmin stepping, the slow-settling fault, which reruns the sequence bench at four corners, and the offset bench's 34 runs still take most of the CPU time.
 
 `make layout-stress` builds every drawn cell ten times at once, each in a folder of its own, and fails unless every build writes its GDS and every round of a cell matches the first in size.
 
